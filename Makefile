@@ -1,0 +1,49 @@
+# phologq: build, convert and check.
+#   make convert I=4n     one conversion at the typical corner after the production trim
+#   make test             everything CI runs: build from source, unit tests, signoff on each configuration
+SHELL := /bin/bash
+PYTHON ?= python3
+I ?= 4n
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= pm_int
+CORNER ?= tt
+
+.PHONY: all setup rtl table check test signoff pending convert bench clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the N_k table is generated from the code rule, and committed with its generator
+table: rtl/nk_table.svh
+rtl/nk_table.svh: phologq/nk_table.py
+	$(PYTHON) -m phologq.nk_table $@
+
+# the quantizer compiled for ngspice's d_cosim (Icarus, ivlng)
+rtl: build/logic/channel_logic.vvp
+build/logic/channel_logic.vvp: rtl/*.sv rtl/nk_table.svh
+	@mkdir -p build/logic
+	iverilog -g2012 -I rtl -o $@ rtl/channel_logic.sv rtl/quantizer.sv rtl/pixel_code.sv
+
+check: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: check signoff pending
+
+convert: setup rtl
+	$(PYTHON) -m phologq.convert $(I)
+
+# one bench at one corner while designing, e.g. make bench BENCH=pm_int CORNER=ss_cold
+bench: rtl
+	signoff sim signoff/phologq.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+compdelay: comparator delay on the integrator's own 0.4 V/us ramp, at trim codes 0 and 31
+* Stimulus: 40 nA into pd ramps out at I/Cf = 0.4 V/us by construction (design review R9); reset released
+* at 1 us by start (1 kOhm, 1 ns edges). Two channels, one with the trim pins at code 0 (vref 0.642 V) and
+* one at code 31 (vref 0.763 V), the comparator's common-mode extremes (design review R6).
+* Load: the comparator drives the reset latch inside the core; hold drives 5 fF of logic input and wire.
+* Figure: delay_ns, the worse of the two, from v(out) = v(vref) to trip crossing vdd/2.
+.include spice/core.spice
+.include spice/channel.spice
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+Vrin vrin 0 {vrefin}
+RrinA vrin vrefinA 1k
+RrinB vrin vrefinB 1k
+Vst sts 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+Rst sts start 1k
+Cst start 0 10f
+* code 0: every trim pin low; code 31: every trim pin high (through 1 kOhm)
+Rta0 ta0 0 1k
+Rta1 ta1 0 1k
+Rta2 ta2 0 1k
+Rta3 ta3 0 1k
+Rta4 ta4 0 1k
+Rtb0 tb0 vdd 1k
+Rtb1 tb1 vdd 1k
+Rtb2 tb2 vdd 1k
+Rtb3 tb3 vdd 1k
+Rtb4 tb4 vdd 1k
+* photodiodes: 40 nA out of pd, 50 fF, 10 TOhm
+IpdA pdA 0 40n
+CpdA pdA 0 50f
+RpdA pdA 0 10T
+IpdB pdB 0 40n
+CpdB pdB 0 50f
+RpdB pdB 0 10T
+XA vdd 0 vrefinA pdA start ta0 ta1 ta2 ta3 ta4 holdA channel
+XB vdd 0 vrefinB pdB start tb0 tb1 tb2 tb3 tb4 holdB channel
+ChA holdA 0 5f
+ChB holdB 0 5f
+.control
+save v(xa.xcore.out) v(xa.vref) v(xa.trip) v(xb.xcore.out) v(xb.vref) v(xb.trip) v(vdd)
+tran 1n 2.6u
+let vh = v(vdd)[length(v(vdd))-1] / 2
+let da = v(xa.xcore.out) - v(xa.vref)
+let db = v(xb.xcore.out) - v(xb.vref)
+meas tran tca when da=0 rise=1 from=1.05u
+meas tran tta when v(xa.trip)=vh rise=1 from=1.05u
+meas tran tcb when db=0 rise=1 from=1.05u
+meas tran ttb when v(xb.trip)=vh rise=1 from=1.05u
+let d0 = (tta - tca) * 1e9
+let d31 = (ttb - tcb) * 1e9
+let worst = (d0 gt d31) * d0 + (d0 le d31) * d31
+echo "delay_code0_ns = $&d0"
+echo "delay_code31_ns = $&d31"
+echo "delay_ns = $&worst"
+.endc
+.end

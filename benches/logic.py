@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""logic bench: channel_logic in Icarus against the code rule (phologq/coderule.py).
+
+Stimulus: exposures with `hold` rising at chosen times, from phologq.coderule: the first and last
+periods of every step (lead-in included) at 9.51 MHz and at 80.8 MHz (8.5 x F_pri), sub-period
+phases, the known currents, seeded random times, the dark exposure ending at 111 863 periods, trips
+at and past the exposure's end, starts longer than two edges, clock changes between exposures,
+and restarts (a new start in the middle of an exposure, also between a trip and its done).
+Reset test: a separate run whose registers start unknown, a start of exactly two edges, then every
+output bit checked after every clock edge through a dark exposure and a trip.
+Load: none (the logic alone).  Prints two figures:
+    failures = N    codes, done times and levels that differ from the reference model
+    unknowns = N    unknown output bits after the start, in the reset test
+Details go to logic.log in the run folder ($SIGNOFF_DIR, else a new temporary folder).  Exits
+non-zero, printing no figure, if a tool is missing or fails or a result line can't be read.
+"""
+
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from phologq import coderule as cr          # noqa: E402
+from phologq import nk_table                # noqa: E402
+
+RTL = ["rtl/quantizer.sv", "rtl/pixel_code.sv", "rtl/channel_logic.sv"]
+TB = "benches/logic_tb.sv"
+TIMEOUT_S = 1800
+TP_PRI = round(1e12 / cr.F_PRI)             # 105 152 ps
+TP_TRIM = round(1e12 / cr.F_TRIM)           # 12 371 ps
+EDGE_GUARD_PS = 1000                        # hold stays 1 ns away from a clock edge
+
+
+class BenchError(Exception):
+    pass
+
+
+def step_bounds():
+    """(first period, last period, code) of every step: the lead-in, then codes 93 ... 0."""
+    bounds, first = [], 1
+    lengths = [cr.W] + cr.nk_table()
+    for i, n in enumerate(lengths):
+        bounds.append((first, first + n - 1, cr.FULL_SCALE - i))
+        first += n
+    return bounds
+
+
+def exposure(tp_ps, hold_ps, start_edges=2, abort_edge=-1):
+    """One vector line, with the expected code and done from the reference model."""
+    if hold_ps is None:
+        code = 0
+        dedge = cr.done_period(None)
+        dps = round(cr.done_time(None, tp_ps * 1e-12) * 1e12)
+        hold_ps = -1
+    else:
+        phase = hold_ps % tp_ps
+        if hold_ps < EDGE_GUARD_PS or phase < EDGE_GUARD_PS or phase > tp_ps - EDGE_GUARD_PS:
+            raise BenchError("hold at %d ps is within 1 ns of a clock edge" % hold_ps)
+        t, tp = hold_ps * 1e-12, tp_ps * 1e-12
+        code = cr.code_of_time(t, tp)
+        dedge = cr.done_period(cr.period_of_time(t, tp))
+        dps = round(cr.done_time(t, tp) * 1e12)
+    return (tp_ps, start_edges, hold_ps, abort_edge, code, dedge, dps)
+
+
+def at_period(n, tp_ps, phase):
+    """Time after t0 (ps) at a phase (0..1) of period n, kept 1 ns from the edges."""
+    ps = round((n - 1 + phase) * tp_ps)
+    lo, hi = (n - 1) * tp_ps + EDGE_GUARD_PS, n * tp_ps - EDGE_GUARD_PS
+    return min(max(ps, lo), hi)
+
+
+def vectors():
+    v = []
+    # every step boundary region, both clocks: first and last period of each step
+    for tp in (TP_PRI, TP_TRIM):
+        for first, last, _code in step_bounds():
+            v.append(exposure(tp, at_period(first, tp, 0.0)))
+            v.append(exposure(tp, at_period(last, tp, 1.0)))
+            if tp == TP_PRI and first <= 2000:
+                v.append(exposure(tp, at_period(first, tp, 0.5)))
+                v.append(exposure(tp, at_period(last, tp, 0.5)))
+    # sub-period phases, at the lead-in, its end, the first steps, mid-range and the last step
+    for n in (1, 2, 10, 11, 12, 16, 17, 480, 7000, 111000):
+        for phase in (0.0, 0.1, 0.25, 0.5, 0.75, 0.9, 1.0):
+            v.append(exposure(TP_PRI, at_period(n, TP_PRI, phase)))
+    # the known currents (T = 40 fC / I), at 9.51 MHz and at 80.8 MHz
+    for i in (40e-9, 12e-9, 4e-9, 1e-9, 100e-12, 10e-12, 3.4e-12):
+        for tp in (TP_PRI, TP_TRIM):
+            t_ps = round(cr.trip_time(i) * 1e12)
+            if t_ps // tp < 111863 + 10:
+                v.append(exposure(tp, at_period(t_ps // tp + 1, tp, (t_ps % tp) / tp)))
+    # the end of the exposure: dark, and trips in and past the last periods
+    v.append(exposure(TP_PRI, None))
+    v.append(exposure(TP_TRIM, None))
+    for n in (cr.TOTAL_PERIODS - 2, cr.TOTAL_PERIODS - 1, cr.TOTAL_PERIODS,
+              cr.TOTAL_PERIODS + 1, cr.TOTAL_PERIODS + 3):
+        v.append(exposure(TP_PRI, at_period(n, TP_PRI, 0.5)))
+    # seeded random trip times, log-uniform over 1 us ... 11.76 ms, both clocks
+    rng = random.Random(20261222)
+    for k in range(60):
+        tp = TP_PRI if k % 2 == 0 else TP_TRIM
+        t_ps = round(1e6 * 11763.0 ** rng.random())
+        n = t_ps // tp + 1
+        if n <= cr.TOTAL_PERIODS + 4:
+            v.append(exposure(tp, at_period(n, tp, rng.random())))
+    # longer starts, and the clock changed from one exposure to the next
+    v.append(exposure(TP_PRI, at_period(40, TP_PRI, 0.3), start_edges=3))
+    v.append(exposure(TP_TRIM, at_period(40, TP_TRIM, 0.3), start_edges=7))
+    v.append(exposure(TP_PRI, at_period(41, TP_PRI, 0.6), start_edges=2))
+    # restarts: a new start in the middle of an exposure
+    n = 300
+    v.append(exposure(TP_PRI, at_period(n, TP_PRI, 0.5), abort_edge=n + 1))   # between trip and done
+    v.append(exposure(TP_PRI, at_period(n, TP_PRI, 0.5)))
+    v.append(exposure(TP_PRI, at_period(n, TP_PRI, 0.5), abort_edge=n))       # trip in the last period
+    v.append(exposure(TP_PRI, round(cr.trip_time(12e-9) * 1e12)))
+    v.append(exposure(TP_PRI, None, abort_edge=5000))                          # dark, restarted
+    v.append(exposure(TP_PRI, round(cr.trip_time(4e-9) * 1e12)))
+    v.append(exposure(TP_TRIM, at_period(2, TP_TRIM, 0.5), abort_edge=3))      # in the lead-in
+    v.append(exposure(TP_TRIM, at_period(12, TP_TRIM, 0.5)))
+    v.append(exposure(TP_PRI, at_period(20000, TP_PRI, 0.5), abort_edge=30000))  # after done
+    v.append(exposure(TP_PRI, at_period(25, TP_PRI, 0.5)))
+    v.append(exposure(TP_TRIM, None, abort_edge=cr.TOTAL_PERIODS))             # dark, just before done
+    v.append(exposure(TP_TRIM, at_period(11, TP_TRIM, 0.5)))
+    return v
+
+
+def cycles(line):
+    return (line[3] if line[3] >= 0 else line[5] + 2) + line[1]
+
+
+def run(cmds, log, cwd):
+    """Run commands side by side (two at most, as the machine is shared); return their outputs."""
+    for cmd in cmds:
+        log.write("$ %s\n" % " ".join(cmd))
+    log.flush()
+    procs = [subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True) for cmd in cmds]
+    outs = []
+    try:
+        for cmd, p in zip(cmds, procs):
+            out, _ = p.communicate(timeout=TIMEOUT_S)
+            log.write(out)
+            log.flush()
+            if p.returncode != 0:
+                raise BenchError("%s exited with %d (see the log)" % (cmd[0], p.returncode))
+            outs.append(out)
+    except subprocess.TimeoutExpired:
+        raise BenchError("%s timed out after %d s" % (cmd[0], TIMEOUT_S))
+    finally:
+        for p in procs:
+            if p.poll() is None:
+                p.kill()
+                p.wait()
+    return outs
+
+
+def parse(out, mode):
+    found = re.findall(r"^RESULT %s (.*)$" % mode, out, re.M)
+    if len(found) != 1:
+        raise BenchError("%d RESULT lines for %s, expected one" % (len(found), mode))
+    fields = dict(kv.split("=") for kv in found[0].split())
+    try:
+        return {k: int(val) for k, val in fields.items()}
+    except ValueError:
+        raise BenchError("unreadable RESULT line: %s" % found[0])
+
+
+def main():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError("%s not found" % tool)
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="phologq-logic-")
+    os.makedirs(folder, exist_ok=True)
+    t_start = time.time()
+    with open(os.path.join(folder, "logic.log"), "w") as log:
+        with open(os.path.join(ROOT, "rtl", "nk_table.svh")) as f:
+            if f.read() != nk_table.svh_text():
+                log.write("note: rtl/nk_table.svh differs from phologq/nk_table.py's output\n")
+        vec = vectors()
+        # two vector files of about equal length, run side by side
+        # (a restarted exposure stays with the one that its restart begins)
+        groups = []
+        for line in vec:
+            if groups and groups[-1][-1][3] >= 0:
+                groups[-1].append(line)
+            else:
+                groups.append([line])
+        if groups[-1][-1][3] >= 0:
+            raise BenchError("the last exposure is restarted by nothing")
+        halves, load = ([], []), [0, 0]
+        for k, group in sorted(enumerate(groups), key=lambda g: -sum(map(cycles, g[1]))):
+            i = 0 if load[0] <= load[1] else 1
+            halves[i].append((k, group))
+            load[i] += sum(map(cycles, group))
+        vfiles = []
+        for i, half in enumerate(halves):        # each half in the order written
+            vfiles.append(os.path.join(folder, "logic_vectors_%d.txt" % i))
+            with open(vfiles[-1], "w") as f:
+                for _k, group in sorted(half, key=lambda g: g[0]):
+                    for line in group:
+                        f.write(" ".join(str(x) for x in line) + "\n")
+        log.write("%d exposures (%d + %d clock cycles) written to %s\n"
+                  % (len(vec), load[0], load[1], " and ".join(vfiles)))
+        vvp = os.path.join(folder, "logic_tb.vvp")
+        run([["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "rtl"), "-s", "logic_tb",
+              "-o", vvp, os.path.join(ROOT, TB)] + [os.path.join(ROOT, f) for f in RTL]], log, folder)
+        outs = run([["vvp", "-n", vvp, "+vectors=" + vf] for vf in vfiles], log, folder)
+        vec_runs = [parse(out, "vectors") for out in outs]
+        reset_run = parse(run([["vvp", "-n", vvp, "+mode=reset"]], log, folder)[0], "reset")
+        keys = ("exposures", "checks", "failures", "unknowns")
+        if any(k not in r for r in vec_runs for k in keys) or any(k not in reset_run for k in keys[1:]):
+            raise BenchError("a RESULT line lacks a field")
+        ran = sum(r["exposures"] for r in vec_runs)
+        if ran != len(vec):
+            raise BenchError("the bench ran %d exposures of %d" % (ran, len(vec)))
+        if reset_run["checks"] < 2 * cr.TOTAL_PERIODS:
+            raise BenchError("the reset test checked only %d edges" % reset_run["checks"])
+        failures = sum(r["failures"] for r in vec_runs) + reset_run["failures"]
+        log.write("wall time %.1f s\n" % (time.time() - t_start))
+    print("failures = %d" % failures)
+    print("unknowns = %d" % reset_run["unknowns"])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError) as e:
+        sys.stderr.write("logic bench: %s\n" % e)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+pm_int: integrator phase margin while integrating (switch open, hold = 0, start = 0)
+* Stimulus: Tian's loop probe at the ota output (a series AC voltage, then a shunt AC current, two
+* AC runs); the loop is broken here in the bench, not inside a block.
+* Load: Cf (cap_cmim 8.1 x 8.1 um) from out to pd; the bench photodiode at pd (50 fF, 10 TOhm, its
+* current source at 0 so that out stays mid-ramp); the reset switch and latch in the integrating
+* state; the comparator's input at out with inm at vref (its trip drives 4 fF, a latch input and
+* wire); the core's wire load estimates; 5 fF of logic input on hold. Bias block and dac (code 16,
+* vrefin through 1 kOhm, trim pins from the rails through 1 kOhm) are the real ones.
+* Latch: its inputs are driven from the bench, start = 0 and trip = 0 through 1 kOhm, and it starts
+* from a defined state (q = 0): the operating point is the end of a 6 us transient from that state
+* (ngspice optran, no gmin or source stepping, which would leave the bistable latch to chance).
+* Bench-only DC path: 1e9 H in series with 0.2 V across Cf (out = pd + 0.2 V, mid-ramp, also the
+* transient's initial state); open at the analysis frequencies (>= 1 kHz, against Cf's 1.6 GOhm).
+* Figure: pm_deg, printed only when 0.3 V < v(out) < 0.7 V, hold and start are low, pd sits at vc
+* and no current flows in the DC path (design review R2); otherwise no figure.
+Vsup vdd 0 {vdd}
+Xbias vdd 0 ib_ota ib_cmp bias
+Vrin vrin 0 {vrefin}
+Rrin vrin vrefin 1k
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 t4 vdd 1k
+Xdac vdd 0 vrefin t0 t1 t2 t3 t4 vc vref dac
+Vst sts 0 0
+Rst sts start 1k
+Rtr trip 0 1k
+* integrator, loop broken at the ota output
+Xota vdd 0 ib_ota vc pd oa ota
+Vprb out oa dc 0 ac 1
+Iprb 0 out dc 0 ac 0
+XCf pd out cap_cmim w=8.1u l=8.1u
+Xrst vdd 0 start trip pd out vc hold resetsw
+Xcmp vdd 0 ib_cmp out vref tripc comparator
+Ctripc tripc 0 4f
+* photodiode
+Ipd pd 0 0
+Cpd pd 0 50f
+Rpd pd 0 10T
+* bench-only DC path across Cf (noiseless inductor)
+Lbp out nbp 1e9
+Vbp nbp pd 0.2
+* wire load estimates (as in the core) and the logic input on hold
+Cw_out out 0 8f
+Cw_pd pd 0 1.5f
+Cw_hold hold 0 2f
+Chold hold 0 5f
+.ic v(xrst.q)=0 v(xrst.qb)={vdd} v(out)=0.5 v(pd)=0.3
+.control
+optran 0 0 0 10n 6u 0
+op
+let vd = v(vdd)
+let vo = v(out)
+let ok = (vo gt 0.3) & (vo lt 0.7)
+let ok = ok & (v(hold) lt 0.1*vd) & (v(start) lt 0.1*vd)
+let ok = ok & (abs(v(pd) - v(vc)) lt 0.02) & (abs(i(vbp)) lt 1n)
+ac dec 100 1k 1g
+let v1 = v(out)
+let i1 = i(vprb)
+alter @vprb[acmag]=0
+alter @iprb[acmag]=1
+ac dec 100 1k 1g
+let v2 = v(out)
+let i2 = i(vprb)
+let t = -1/(1-1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let n = length(tdb)
+let up = tdb[0,n-2] ge 0
+let dn = tdb[1,n-1] lt 0
+let cross = up & dn
+let ncross = mean(cross)*(n-1)
+let pmall = cross*(180 + tph[0,n-2]) + (1 - cross)*1e3
+let pm = vecmin(pmall)
+let ok = op1.ok & (ncross gt 0.5) & (ncross lt 1.5) & (tdb[0] gt 20) & (abs(tph[0]) lt 45)
+if ok
+  echo "pm_deg = $&pm"
+else
+  echo "pm_int: no figure, the operating point or the loop failed its checks"
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+"""tripq: the trip charge after one production trim at 27 C, at this point's temperature and supply.
+
+Stimulus: the trim (phologq/trim.py) at 27 C and 1.2 V through the trim pins, T read from `done` at
+80.8 MHz; then 4 nA into pd at this point's own conditions (the header's temperature and supply),
+F_pri = 9.51 MHz, and Q = I x T with T from reset release (start's fall at the pin) to `hold`.
+The same at the untrimmed mid code 16. trip must stay low until 0.9 of T (design review R1).
+Load: as in the channel bench (the logic's inputs, the photodiode of 50 fF and 10 TOhm).
+
+Figures: q_fc (trimmed), q_raw_fc (code 16), trim_code (design review R5: its distance from both ends
+of the range is in tripq.log). Details go to tripq.log in the run folder.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from phologq import conversion, spice, trim  # noqa: E402
+
+I_MEAS = 4e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = spice.signoff_inputs()
+    with open(folder / "tripq.log", "w") as logf:
+        def log(text):
+            logf.write(text + "\n")
+            logf.flush()
+
+        result = conversion.trim_through_pins(folder, header, netlist, log)
+        kw = dict(vdd=vdd, i_pd=I_MEAS, watch_trip=True)
+        trimmed, raw = conversion.run_many(
+            [(folder, "q_trimmed", header, netlist), (folder, "q_raw", header, netlist)],
+            kwargs=[dict(kw, code=result.code), dict(kw, code=trim.MID_CODE)])
+        q = I_MEAS * trimmed.t_trip
+        q_raw = I_MEAS * raw.t_trip
+        log(f"at {trimmed.temp:g} C and {trimmed.vdd:.3f} V: trimmed code {result.code} trips after "
+            f"{trimmed.t_trip * 1e6:.4f} us ({q * 1e15:.3f} fC); code 16 after "
+            f"{raw.t_trip * 1e6:.4f} us ({q_raw * 1e15:.3f} fC)")
+        log(f"trim code {result.code}: {result.code} codes above 0 and {31 - result.code} below 31")
+    print(f"q_fc = {q * 1e15:.4f}")
+    print(f"q_raw_fc = {q_raw * 1e15:.4f}")
+    print(f"trim_code = {result.code}")
+    if result.at_end:
+        print(f"note: the trim target lies beyond the {result.at_end} end of the trim range")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:      # any failure is a failed run: no figure, non-zero exit
+        print(f"tripq bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+# ORFS configuration of the phologq logic (channel_logic) on the ihp-sg13g2 platform.
+# Run by flow/run.sh (PHOLOGQ_ROOT is the project's root).  Timed at 12 ns at the kit's slow
+# (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with a 5% derate in the SDC.
+export DESIGN_NAME     = channel_logic
+export DESIGN_NICKNAME = phologq_logic
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES        = $(PHOLOGQ_ROOT)/rtl/quantizer.sv $(PHOLOGQ_ROOT)/rtl/pixel_code.sv \
+                              $(PHOLOGQ_ROOT)/rtl/channel_logic.sv
+export VERILOG_INCLUDE_DIRS = $(PHOLOGQ_ROOT)/rtl
+export SYNTH_HDL_FRONTEND   = slang
+export SDC_FILE             = $(PHOLOGQ_ROOT)/flow/constraint.sdc
+
+# both corners repaired, with the kit's own Liberty (not the platform's copies)
+KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# about 50 flops; a dense core, for the density rules
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.75
+export TNS_END_PERCENT  = 100
+
+# metal and activ fill, for the kit's density rules (M*.j/k, M*Fil.h/k, AFil.g)
+export USE_FILL = 1
+
+# Liberty's fanout limit of 8 binds the clock tree
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100

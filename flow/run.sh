@@ -1,0 +1,78 @@
+#!/bin/bash
+# The ORFS run of the phologq logic (ihp-sg13g2): `bash flow/run.sh` from anywhere.  Work goes to
+# build/flow.  Then its figures, from the routed design with the flow's extracted parasitics
+# (6_final.spef), one corner at a time in OpenSTA, with the SDC's 5% derate:
+#   setup_slack_ns  worst setup slack of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners
+#   hold_slack_ns   worst hold slack of the two
+#   violations      detailed-routing DRC + antenna (detailed route) + the platform's KLayout DRC
+#                   (sg13g2_minimal.lydrc, `make drc`) items
+# Exits non-zero, printing no figure, if the flow fails or a figure is missing from its reports.
+set -euo pipefail
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+command -v openroad >/dev/null || { echo "flow: openroad not found" >&2; exit 1; }
+export PHOLOGQ_ROOT=$ROOT
+export TMPDIR=/tmp                # yosys's abc hangs on a long TMPDIR
+export NUM_CORES=2
+WORK=$ROOT/build/flow
+mkdir -p "$WORK"
+LOG=$WORK/run.log
+MAKE_ARGS=(-C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK")
+if ! make "${MAKE_ARGS[@]}" finish >"$LOG" 2>&1 || ! make "${MAKE_ARGS[@]}" drc >>"$LOG" 2>&1; then
+    echo "flow: make failed, see $LOG" >&2
+    exit 1
+fi
+RES=$WORK/results/ihp-sg13g2/phologq_logic/base
+REP=$WORK/reports/ihp-sg13g2/phologq_logic/base
+LOGS=$WORK/logs/ihp-sg13g2/phologq_logic/base
+LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+for f in "$RES/6_final.odb" "$RES/6_final.sdc" "$RES/6_final.spef" "$REP/6_drc.lyrdb" "$LOGS/5_2_route.json"; do
+    [ -s "$f" ] || { echo "flow: $f missing" >&2; exit 1; }
+done
+
+# one corner at a time (a multi-corner session mixes latencies)
+STA_LOG=$WORK/sta.log
+: >"$STA_LOG"
+for corner in slow_1p08V_125C fast_1p32V_m40C; do
+    cat >"$WORK/sta_$corner.tcl" <<TCL
+read_db $RES/6_final.odb
+read_liberty $LIB/sg13g2_stdcell_$corner.lib
+read_sdc $RES/6_final.sdc
+read_spef $RES/6_final.spef
+set_propagated_clock [all_clocks]
+puts "PHOLOGQ $corner setup [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "PHOLOGQ $corner hold [sta::format_time [sta::worst_slack_cmd min] 4]"
+report_checks -path_delay min_max -format full_clock_expanded
+exit
+TCL
+    if ! openroad -no_init -exit "$WORK/sta_$corner.tcl" >>"$STA_LOG" 2>&1; then
+        echo "flow: OpenSTA failed at $corner, see $STA_LOG" >&2
+        exit 1
+    fi
+done
+
+python3 - "$STA_LOG" "$LOGS/5_2_route.json" "$REP/6_drc.lyrdb" <<'PY'
+import json, re, sys
+sta, route, lyrdb = sys.argv[1:4]
+text = open(sta).read()
+slack = {}
+for corner, kind, val in re.findall(r"^PHOLOGQ (\S+) (setup|hold) (\S+)$", text, re.M):
+    slack[(corner, kind)] = float(val)   # ns, OpenSTA's default unit with this Liberty
+if len(slack) != 4:
+    sys.exit("flow: %d of 4 slack lines in %s" % (len(slack), sta))
+r = json.load(open(route))
+keys = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+if any(k not in r for k in keys):
+    sys.exit("flow: %s lacks %s" % (route, keys))
+items = open(lyrdb).read()
+if "<report-database" not in items:
+    sys.exit("flow: %s is not a KLayout report" % lyrdb)
+drc = items.count("<item>")
+for k, v in sorted(slack.items()):
+    sys.stderr.write("%s %s slack %.4f ns\n" % (k[0], k[1], v))
+sys.stderr.write("route DRC %d, antenna nets %d, KLayout DRC items %d\n" % (r[keys[0]], r[keys[1]], drc))
+print("setup_slack_ns = %.4f" % min(v for (c, k), v in slack.items() if k == "setup"))
+print("hold_slack_ns = %.4f" % min(v for (c, k), v in slack.items() if k == "hold"))
+print("violations = %d" % (r[keys[0]] + r[keys[1]] + drc))
+PY

@@ -1,0 +1,234 @@
+"""One conversion of the whole channel on transistors, with the quantizer logic in the loop.
+
+The deck: the channel macro (bias, string DAC, core) from spice/, the quantizer RTL through d_cosim, and
+the bench around them as phologq architecture, section 5 sets it: the photodiode as a current source in
+parallel with 50 fF and 10 TOhm into pd, the reference 0.9 V through 1 kOhm, clk and start from sources
+with 1 kOhm and 1 ns edges, trim pins from the supply rails through 1 kOhm, the supply through 1 Ohm.
+
+`start` is launched just after a rising clk edge and is high across at least two rising edges; its
+fall after edge K makes t0 = K tp the start of the exposure for the logic (the period grid), while the
+analog reset opens about 1 ns later. The figures read back: the time `done` rose, the time `hold` rose
+(the analog trip), and the code on the d pins at the end of the run.
+"""
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from phologq import cosim, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+F_PRI = 9.51e6                 # Hz, primary clock at base exposure
+T_LEAD = 0.4e-6                # s, reset before the exposure (the bias and DAC start at the op point)
+Q_MAX = 56e-15                 # C, the largest trip charge a run allows for: code 31 at cap wcs, +10 %
+LEVELS = ("core.spice", "channel.spice")   # levels above the leaf cells, included by path
+VVP = "phologq_logic.vvp"      # the quantizer compiled for ivlng, in each run folder (lower case)
+TSTEP = 10e-9                  # s, the largest time step (the clock edges set their own breakpoints)
+TIMEOUT = 1800                 # s, a guard against a hung co-simulation; a run that hits it fails
+
+
+@dataclass
+class Conversion:
+    t0: float          # s, the clk edge that starts the exposure
+    t_start: float     # s, start's fall at the pin (analog reset opens)
+    t_hold: float      # s, hold rose (the trip), or None
+    t_done: float      # s, done rose, or None
+    code: int          # d[7:0] at the end of the run, or None without done
+    vdd: float         # V, the supply the run saw
+    temp: float        # C, the temperature ngspice reported
+
+    @property
+    def t_trip(self):
+        """The analog trip time, from reset opening to hold."""
+        return None if self.t_hold is None else self.t_hold - self.t_start
+
+
+def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, conditions=None,
+         t_max=None, watch_trip=False):
+    """The text of one conversion deck.
+
+    i_pd: photocurrent (A); code: trim code 0..31 on t4..t0; restart_at: time after t0 of a second start
+    (the restart case of design review R11); conditions: (temp, vdd) written after the corner header
+    (the trim runs at 27 C and 1.2 V whatever the corner); t_max: stop time after t0; vdd: the supply
+    of this run in volts, for the logic thresholds (it must equal the deck's {vdd}: the run checks it);
+    watch_trip: also print trip_early, the highest v(trip) from reset release to 0.9 of the trip time
+    (design review R1: trip must stay low until then).
+    """
+    tp = 1.0 / f_clk
+    k0 = int(round(T_LEAD / tp)) + 2
+    t0 = k0 * tp
+    launch = 1e-9                               # start changes 1 ns after the clk edge
+    t_run = t_max if t_max is not None else Q_MAX / i_pd + 24 * tp + 0.3e-6
+    if restart_at is not None:
+        t_run += restart_at
+    t_stop = t0 + t_run
+    start_pwl = [(0, "vdd"), (t0 + launch, "vdd"), (t0 + launch + 1e-9, "0")]
+    if restart_at is not None:
+        kr = k0 + int(round(restart_at / tp))
+        start_pwl += [((kr * tp) + launch, "0"), ((kr * tp) + launch + 1e-9, "vdd"),
+                      ((kr + 3) * tp + launch, "vdd"), ((kr + 3) * tp + launch + 1e-9, "0")]
+        t0 = (kr + 3) * tp
+    pwl = " ".join(f"{t:.12g} {{{v}}}" if v == "vdd" else f"{t:.12g} 0" for t, v in start_pwl)
+    bits = [(code >> b) & 1 for b in range(5)]
+    lines = [f"* phologq conversion: {i_pd:.4g} A, trim code {code}, clk {f_clk / 1e6:.4g} MHz",
+             header.rstrip()]
+    if conditions is not None:
+        ctemp, cvdd = conditions
+        lines += [f".temp {ctemp}", f".param vdd={cvdd}"]
+    lines += [netlist.rstrip()]
+    lines += [f".include {ROOT / 'spice' / name}" for name in LEVELS]
+    lines += [
+        "* supply through 1 Ohm, with the macro's own decoupling left to the chip",
+        "Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 1",
+        "* reference 0.9 V through 1 kOhm",
+        "Vrin vrin 0 {vrefin}",
+        "Rrin vrin vrefin 1k",
+        "* trim pins from the rails through 1 kOhm",
+    ]
+    for b, v in enumerate(bits):
+        lines.append(f"Rt{b} t{b} {'vdd' if v else '0'} 1k")
+    lines += [
+        "* photodiode: current pulled out of pd, 50 fF junction, 10 TOhm shunt (design review R3)",
+        f"Ipd pd 0 {i_pd:.6g}",
+        "Cpd pd 0 50f",
+        "Rpd pd 0 10T",
+        "* clk and start through 1 kOhm with 1 ns edges; 10 fF each for the logic's input and wire",
+        f"Vclk clks 0 PULSE(0 {{vdd}} 0 1n 1n {tp / 2 - 1e-9:.12g} {tp:.12g})",
+        "Rclk clks clk 1k",
+        "Cclk clk 0 10f",
+        f"Vst sts 0 PWL({pwl})",
+        "Rst sts start 1k",
+        "Cst start 0 10f",
+        "* the macro; hold drives the synchronizer's first flop (input and wire, 5 fF)",
+        "Xch vdd 0 vrefin pd start t0 t1 t2 t3 t4 hold channel",
+        "Chold hold 0 5f",
+    ]
+    lines += cosim.cosim_lines(vdd, "clk", "start", "hold", "done", [f"d{i}" for i in range(7, -1, -1)],
+                               vvp=VVP)
+    lines += [
+        "* ngspice tightens trtol to 1 for XSPICE devices; ngspice's default 7 keeps the analog",
+        "* accuracy (0.05 % on the trip time at 4 nA, against trtol 1) at 60 % of the time points",
+        ".option xtrtol=7",
+        ".control",
+        "save v(done) v(hold) v(vdd) " + " ".join(f"v(d{i})" for i in range(8))
+        + (" v(xch.trip)" if watch_trip else ""),
+        f"stop when v(done) > {0.9 * vdd:.6g}",
+        f"tran {TSTEP:.3g} {t_stop:.12g}",
+        f"let vh = {vdd / 2:.6g}",
+        "let vdd_end = v(vdd)[length(v(vdd))-1]",
+        f"meas tran t_hold when v(hold)={vdd / 2:.6g} rise=1 from={t0:.12g}",
+        f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1 from={t0:.12g}",
+        "let code = 0",
+    ]
+    if watch_trip:
+        t_release = t0 + launch + 0.5e-9
+        lines += [f"let tw = {t_release:.12g} + 0.9 * (t_hold - {t_release:.12g})",
+                  f"meas tran trip_early max v(xch.trip) from={t_release:.12g} to=$&tw",
+                  'echo "trip_early = $&trip_early"']
+    for i in range(8):
+        lines.append(f"let code = code + {1 << i} * (v(d{i})[length(v(d{i}))-1] gt vh)")
+    lines += [
+        f'echo "t0 = {t0:.12g}"',
+        f'echo "t_start = {t0 + launch + 0.5e-9:.12g}"',
+        'echo "t_hold = $&t_hold"',
+        'echo "t_done = $&t_done"',
+        'echo "code = $&code"',
+        'echo "vdd_seen = $&vdd_end"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    """Compile the quantizer RTL into the run folder, for d_cosim."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        cosim.build(str(Path(folder) / VVP))
+    except cosim.CosimError as exc:
+        raise spice.SimError(f"the quantizer RTL did not build: {exc}") from None
+
+
+def run(folder, name, header, netlist, **kw):
+    """Run one conversion; raises spice.SimError unless hold and done both rose and a code was read."""
+    if not (Path(folder) / VVP).is_file():
+        raise spice.SimError(f"no compiled logic {VVP} in {folder}: call prepare() first")
+    text = deck(header, netlist, **kw)
+    names = ["t0", "t_start", "t_hold", "t_done", "code", "vdd_seen"]
+    if kw.get("watch_trip"):
+        names.append("trip_early")
+    fig = spice.run(text, folder, name, names, timeout=TIMEOUT)
+    try:
+        cosim.check_log(Path(folder, f"{name}.log").read_text())
+    except cosim.CosimError as exc:
+        raise spice.SimError(f"{name}: {exc}") from None
+    if kw.get("watch_trip") and fig["trip_early"] > kw["vdd"] / 2:
+        raise spice.SimError(f"{name}: trip rose to {fig['trip_early']:.3f} V before 0.9 of the trip "
+                             "time (design review R1)")
+    log = Path(folder, f"{name}.log").read_text()
+    temp = _temperature(log)
+    vdd = kw["vdd"]
+    if abs(fig["vdd_seen"] - vdd) > 0.01 * vdd:
+        raise spice.SimError(f"{name}: the macro saw {fig['vdd_seen']} V, not the {vdd} V asked for")
+    return Conversion(fig["t0"], fig["t_start"], fig["t_hold"], fig["t_done"], int(fig["code"]),
+                      fig["vdd_seen"], temp)
+
+
+def _temperature(log):
+    for line in log.splitlines():
+        if line.strip().startswith("Doing analysis at TEMP"):
+            return float(line.split("=")[1].split()[0])
+    raise spice.SimError("the log does not say at which temperature the analysis ran")
+
+
+def run_many(jobs, workers=2, kwargs=None):
+    """Run several conversions at once, each one ngspice process of one thread.
+
+    jobs: [(folder, name, header, netlist)], kwargs: one dict of deck arguments for each job.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    kwargs = kwargs or [{}] * len(jobs)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, *args, **kw) for args, kw in zip(jobs, kwargs)]
+        return [f.result() for f in futures]
+
+
+def trim_through_pins(folder, header, netlist, log=print):
+    """The production trim (phologq/trim.py) on this corner's transistors, at 27 C and 1.2 V.
+
+    Each measurement is a whole conversion at 4 nA with the logic clocked at 80.8 MHz; T comes from
+    the time `done` rose, less the synchronizer's latency. Returns the TrimResult.
+    """
+    from phologq import coderule, trim
+
+    tp = 1.0 / trim.F_TRIM
+    prepare(folder)
+
+    def one(code):
+        conv = run(folder, f"trim_code{code:02d}", header, netlist, vdd=1.2, i_pd=trim.I_TRIM,
+                   code=code, f_clk=trim.F_TRIM, conditions=(27, 1.2))
+        if abs(conv.temp - 27) > 1e-6:
+            raise spice.SimError(f"trim run at code {code} ran at {conv.temp} C, not 27 C")
+        if conv.t_done is None:
+            return None
+        t = trim.t_from_done(conv.t_done, conv.t0, tp, coderule.DONE_LATENCY_EDGES)
+        log(f"trim conversion at code {code}: done at {conv.t_done * 1e6:.4f} us, "
+            f"T {t * 1e6:.4f} us, analog trip {conv.t_trip * 1e6:.4f} us")
+        return t
+
+    cache = {}
+
+    def measure(code):
+        if code not in cache:
+            cache[code] = one(code)
+        return cache[code]
+
+    # the two probes are independent: run them side by side, then let the search ask for the rest
+    a, b = trim.PROBES
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fa, fb = pool.submit(one, a), pool.submit(one, b)
+        cache[a], cache[b] = fa.result(), fb.result()
+    result = trim.trim(measure)
+    log(result.describe())
+    return result

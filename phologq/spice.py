@@ -1,0 +1,114 @@
+"""Run ngspice decks for the command benches and read the figures they print.
+
+A command bench (trim search, whole-channel conversion) composes its decks from the corner header and
+the cells netlist that signoff hands it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), runs each in batch mode in
+its own run folder, and reads back `name = number` lines. Anything that is not a clean run with every
+expected figure raises SimError: a crash, an ngspice error, a failed measure, a missing or garbled line.
+"""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# ngspice lines that void a run even when it exits 0
+_FATAL = re.compile(
+    r"^(error|fatal)|simulation\(s\) aborted|timestep too small|"
+    r"could not find|unknown subckt|measure .* failed|no such vector",
+    re.IGNORECASE | re.MULTILINE)
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run cleanly, or a figure that it did not print."""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def write_spiceinit(folder):
+    """One thread an ngspice run, and the kit's compiled device models."""
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set numdgt=10"]
+    for name in OSDI:
+        path = osdi / name
+        if not path.is_file():
+            raise SimError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def parse_figures(text, names):
+    """Read `name = number` lines for each of `names` (the last print of each wins).
+
+    Raises SimError when one is missing or is not a finite number.
+    """
+    found = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            found[m.group(1).lower()] = m.group(2)
+    out = {}
+    for name in names:
+        raw = found.get(name.lower())
+        if raw is None:
+            raise SimError(f"figure {name} was not printed")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SimError(f"figure {name} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise SimError(f"figure {name} is not finite: {raw!r}")
+        out[name] = value
+    return out
+
+
+def check_log(text):
+    m = _FATAL.search(text)
+    if m:
+        line = text[text.rfind("\n", 0, m.start()) + 1:text.find("\n", m.end())]
+        raise SimError(f"ngspice reported: {line.strip()}")
+
+
+def run(deck, folder, name, figures, timeout=3600):
+    """Run one deck in `folder` and return {figure: value}. `timeout` is a hang guard, not a gate."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists():
+        write_spiceinit(folder)
+    sp = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    sp.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{name}: ngspice did not finish") from None
+    text = proc.stdout + "\n" + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SimError(f"{name}: ngspice exited {proc.returncode} (see {log})")
+    check_log(text)
+    return parse_figures(text, figures)
+
+
+def signoff_inputs():
+    """The corner header and cells netlist of this command run, as text."""
+    out = []
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(var)
+        if not path or not Path(path).is_file():
+            raise SimError(f"{var} is not set to a file: run under signoff")
+        out.append(Path(path).read_text())
+    return out

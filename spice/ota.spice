@@ -1,0 +1,56 @@
+* ota: the integrator's two-stage Miller OTA (phologq architecture, sections 1 and 3).
+* inp: vc (0.300 V, the reset level); inn: the summing node pd; out: the integrator output, which
+* ramps from vc up through vref (0.642-0.763 V) and must swing to 0.85 V with its gain kept.
+* ib: the bias block sinks 1 uA from this node; the diode-connected PMOS here holds it and both
+* stage currents are mirrored from it. Currents at tt (ib = 1 uA): reference 1, tail 4, second
+* stage 3: 8 uA (9.6 uW).
+* Unit PMOS finger w = 2 um, l = 2 um (1 uA) in every mirror so the ratios are finger counts.
+* Junction areas follow the kit's finger rule (0.34 um outer, 0.38 um inner diffusion).
+.subckt ota vdd vss ib inp inn out
+
+* --- bias: the 1 uA reference ---
+* diode, one unit finger; l = 2 um for output resistance and matching of the copies below
+XM0 ib ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* --- stage 1: PMOS pair at the 0.3 V common mode ---
+* tail, four unit fingers: 4 uA; at ss, 1.08 V, 0 C the tail node sits ~0.93 V, so the tail keeps
+* >= 150 mV across it
+XM7 tail ib vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* input pair, thick-oxide PMOS: inn is the summing node, and a thin-oxide gate there leaks 6 pA
+* (tt) to 20 pA (ff, 70 C) of tunnelling current into it, more than the 3.4 pA at the low end
+* of the range; the thick oxide leaks nothing measurable. Bulk on the tail (own n-well) for the
+* lower |Vt| that the headroom needs. W = 60 um (six 10 um fingers): weak inversion,
+* gm/Id ~ 24, gm = 47 uS at 2 uA for GBW = gm/Cc ~ 12 MHz; W*L = 24 um^2: sigma(dVt) =
+* 4.5 mV*um/sqrt(24 um^2) = 0.9 mV a device. Minimum thick-oxide l = 0.4 um keeps Cgg ~ 38 fF.
+* inp's side drives the output node x1, the diode is on inn's side: x1 falls as inp rises.
+XM1 x1 inp tail tail sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM2 x2 inn tail tail sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+* NMOS mirror load: l = 4 um for output resistance (the thin-oxide NMOS gds sets the first
+* stage's gain, ~34 dB) and W*L = 8 um^2 for matching (3.9 mV*um / 2.8 um = 1.4 mV a device,
+* divided by gm1/gm3 ~ 2 at the input); gm3 ~ 23 uS keeps the mirror pole near 30 MHz
+XM3 x2 x2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 x1 x2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wire load estimate
+C_x1 x1 vss 1f
+* wire load estimate
+C_x2 x2 vss 1f
+
+* --- stage 2: NMOS common source, PMOS source load ---
+* 3 uA; w = 3 um, l = 2 um: gm5 ~ 44 uS for the second pole well above the crossover, l = 2 um
+* for gain (second stage ~30 dB) without loading x1 with more than ~35 fF
+XM5 out x1 vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* source load, three unit fingers: 3 uA; Vds,sat ~ 0.17 V, so out reaches 0.85 V at 1.08 V
+XM6 out ib vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+
+* --- Miller compensation ---
+* Cc: 20 x 20 um cmim = 0.60 pF; GBW = gm1/(2 pi Cc) ~ 12 MHz at tt. The in-band noise at out
+* scales as kT/Cc and the slew rate as I_tail/Cc (6.7 V/us at tt): 0.60 pF keeps the reset from
+* vref settled to 1 mV within 185 ns at ss, 1.08 V, 0 C on the bias block's current.
+XCc cz out cap_cmim w=20u l=20u
+* nulling resistor, rppd 0.5 x 70 um ~ 36 kOhm (> 1/gm5 ~ 23 kOhm): the zero moves into the left
+* half plane near the crossover and lifts the phase margin in reset (unity feedback) at ff, 70 C
+XRz x1 cz vss rppd w=0.5u l=70u b=0
+* wire load estimate
+C_out out vss 2f
+
+.ends ota
