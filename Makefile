@@ -21,11 +21,14 @@ table: rtl/nk_table.svh
 rtl/nk_table.svh: phologq/nk_table.py
 	$(PYTHON) -m phologq.nk_table $@
 
-# the quantizer compiled for ngspice's d_cosim (Icarus, ivlng)
-rtl: build/logic/channel_logic.vvp
-build/logic/channel_logic.vvp: rtl/*.sv rtl/nk_table.svh
+# the quantizer compiled for ngspice's d_cosim (Icarus, ivlng), after checking that the committed
+# table is what its generator writes
+rtl: build/logic/phologq_logic.vvp
+build/logic/phologq_logic.vvp: rtl/*.sv rtl/nk_table.svh phologq/nk_table.py
 	@mkdir -p build/logic
-	iverilog -g2012 -I rtl -o $@ rtl/channel_logic.sv rtl/quantizer.sv rtl/pixel_code.sv
+	$(PYTHON) -m phologq.nk_table build/logic/nk_table.svh
+	cmp build/logic/nk_table.svh rtl/nk_table.svh
+	$(PYTHON) -m phologq.cosim build $@
 
 check: rtl
 	$(PYTHON) -m pytest -q tests

@@ -18,9 +18,9 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# about 50 flops; a dense core, for the density rules
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.75
+# about 50 flops: a small core, placed loosely
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.55
 export TNS_END_PERCENT  = 100
 
 # metal and activ fill, for the kit's density rules (M*.j/k, M*Fil.h/k, AFil.g)
