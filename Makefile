@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= pm_int
 CORNER ?= tt
 
-.PHONY: all setup rtl table check test signoff pending convert bench clean
+.PHONY: all setup rtl table check test signoff pending convert bench records clean
 
 all: rtl
 
@@ -47,6 +47,11 @@ convert: setup rtl
 # one bench at one corner while designing, e.g. make bench BENCH=pm_int CORNER=ss_cold
 bench: rtl
 	signoff sim signoff/phologq.toml $(BENCH) --corner $(CORNER)
+
+# the model's long records (phologq specification, section 5; design review R11): full response
+# 3.4 pA-40 nA, the 100 dB two-exposure span, and model against transistors at 34 pA, 40 nA, 340 nA
+records: rtl
+	$(PYTHON) -m phologq.records --transistors
 
 clean:
 	rm -rf build

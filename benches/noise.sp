@@ -2,7 +2,9 @@ noise: noise at the comparator input, rms, without photocurrent shot noise -- an
 * An estimate from .noise (ngspice has no periodic noise analysis), in three terms summed in power:
 *  reset  the charge that the opening reset switch leaves on the summing node, referred to the output:
 *         v(out) - (1 + Cp/Cf) v(pd) in the reset state (design review R7 and the second review's case
-*         on the retained charge), with k = 1 + Cp/Cf measured below, 13.5 Hz to 10 GHz;
+*         on the retained charge), with k = 1 + Cp/Cf measured below as v(out)/v(pd) when vc moves
+*         (the summing node's own charge balance: vc alone would read low where pd does not follow it
+*         fully, 0.70 at ff_hot 70 C), 13.5 Hz to 10 GHz;
 *  integ  v(out) - v(vref) while integrating, with the dac, from 13.5 Hz (1/(2 pi 11.76 ms), the longest
 *         exposure) to 10 GHz;
 *  cmp    the comparator's own noise at its decision point: a comparator with inp = inm = 0.704 V
@@ -11,9 +13,10 @@ noise: noise at the comparator input, rms, without photocurrent shot noise -- an
 *         referred to its input frequency by frequency (inoise) and integrated from 13.5 Hz to
 *         20.8 MHz, the noise bandwidth 1/(4 t_d) of a 12 ns decision (the delay budget). The later
 *         stages' noise, divided by the first stage's gain, is left out.
-* Integrating mode has no DC path through Cf: a bench-only 1e15 H inductor in series with 0.2 V sets out
-* mid-ramp (about 0.5 V) and is open at every analysis frequency. No figure is printed unless
-* 0.3 V < v(out) < 0.7 V at that operating point (design review R2).
+* Integrating mode has no DC path through Cf: the operating point is the end of a 6 us transient from
+* out = 0.5 V (mid-ramp, by .ic) with the latch at hold = 0, and a bench-only 1e15 H inductor in series
+* with 0.2 V gives the DC path that a plain operating point would need; it is open at every analysis
+* frequency. No figure is printed unless 0.3 V < v(out) < 0.7 V there (design review R2).
 * Each channel: supply through 1 Ohm, reference through 1 kOhm, trim code 16 (t4 high) through 1 kOhm,
 * the photodiode 50 fF and 10 TOhm (its current source, noiseless here, is left out: no shot noise).
 .include spice/core.spice
@@ -47,7 +50,7 @@ Rpdr pdr 0 10T
 Xr vdd 0 rinr pdr sthi_p tlo tlo tlo tlo thi holdr channel
 Chr holdr 0 5f
 Bret ret 0 V = v(xr.xcore.out) - kret * v(pdr)
-* -- k = 1 + Cp/Cf: out over vc in integrating mode, vc driven by the bench through 1 uF at 10 kHz
+* -- k = 1 + Cp/Cf: out over pd in integrating mode, vc driven by the bench through 1 uF at 10 kHz
 Cpdk pdk 0 50f
 Rpdk pdk 0 10T
 Xk vdd 0 rink pdk stlo_p tlo tlo tlo tlo thi holdk channel
@@ -86,9 +89,12 @@ end
 echo "integrating out at $&vout V"
 let o1d1 = v(xcn.o1) - v(xcn.d1)
 echo "comparator first stage: o1 - d1 is $&o1d1 V at inp = inm"
-* k = 1 + Cp/Cf from the integrating channel's response to vc
+* k = 1 + Cp/Cf from the integrating channel's response to vc, as out over pd
 ac lin 1 10k 10k
-let kmeas = abs(v(xk.xcore.out) / v(xk.vc))
+let kmeas = abs(v(xk.xcore.out) / v(pdk))
+let kvc = abs(v(xk.xcore.out) / v(xk.vc))
+let pdvc = abs(v(pdk) / v(xk.vc))
+echo "k from vc $&kvc; pd follows vc by $&pdvc"
 set kval = $&kmeas
 * the first stage's low-frequency gain (for the record)
 ac lin 1 13.5 13.5

@@ -107,8 +107,11 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
                                vvp=VVP)
     lines += [
         "* ngspice tightens trtol to 1 for XSPICE devices; ngspice's default 7 keeps the analog",
-        "* accuracy (0.05 % on the trip time at 4 nA, against trtol 1) at 60 % of the time points",
-        ".option xtrtol=7",
+        "* accuracy (0.05 % on the trip time at 4 nA, against trtol 1) at 60 % of the time points.",
+        "* rshunt: 1e15 Ohm from every node to ground (0.3 fA at pd, 1e-4 of the 3.4 pA low end), without",
+        "* which the transient stopped with 'timestep too small' where start falls once the OTA's output",
+        "* carries its MIM load",
+        ".option xtrtol=7 rshunt=1e15",
         ".control",
         "save v(done) v(hold) v(vdd) " + " ".join(f"v(d{i})" for i in range(8))
         + (" v(xch.trip)" if watch_trip else ""),

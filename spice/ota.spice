@@ -47,16 +47,16 @@ XM6 out ib vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.4
 * scales as kT/Cc and the slew rate as I_tail/Cc (6.7 V/us at tt): 0.60 pF keeps the reset from
 * vref settled to 1 mV within the reset budget at ss, 1.08 V, 0 C on the bias block's current.
 XCc cz out cap_cmim w=20u l=20u
-* nulling resistor, rppd 0.5 x 100 um ~ 52 kOhm (> 1/gm5 ~ 23 kOhm): the left-half-plane zero
-* at 1/(2 pi Cc (Rz - 1/gm5)) ~ 9 MHz sits on the output pole gm5/CL and holds the phase margin in
-* reset (unity feedback) with CL below; 85 and 115 um lose 2-3 deg at ff, 70 C
-XRz x1 cz vss rppd w=0.5u l=100u b=0
-* output capacitor, 16 x 16 um cmim ~ 0.39 pF: above the loop band the out node is held only by
-* 1/gm5 through Cc and Rz, and its noise (M5, M6 and Rz) integrates to kT/C of the out node; with
-* ~50 fF there it was 0.47 mV rms from 10 MHz up, with CL ~0.05 mV (integrating, tt, 70 C). Larger
-* CL lowers the output pole gm5/CL under the crossover: 16 um keeps the reset phase margin >= 62 deg
-* at ff, 70 C (18 um: 61.4 deg)
-XCL out vss cap_cmim w=16u l=16u
+* nulling resistor, rppd 0.5 x 80 um ~ 42 kOhm (> 1/gm5 ~ 23 kOhm): the left-half-plane zero
+* at 1/(2 pi Cc (Rz - 1/gm5)) ~ 14 MHz near the output pole gm5/CL holds the phase margin in reset
+* (unity feedback) with CL below; 100 um gave 1-2 deg more but a 30 ns slower reset at ss, 0 C
+XRz x1 cz vss rppd w=0.5u l=80u b=0
+* output capacitor, 14 x 14 um cmim ~ 0.30 pF: above the loop band the out node is held only by
+* 1/gm5 through Cc and Rz, and the noise of M5, M6 and Rz there integrates to about kT/C of out;
+* with the ~50 fF of wire and gate alone that part was ~0.47 mV rms from 10 MHz up (integrating,
+* tt, 70 C). More CL lowers the output pole gm5/CL under the crossover: 14 um keeps the reset
+* phase margin >= 62 deg at ff, 70 C and the reset settled within 180 ns at ss, 1.08 V, 0 C
+XCL out vss cap_cmim w=14u l=14u
 * wire load estimate
 C_out out vss 2f
 

@@ -1,0 +1,461 @@
+"""The model of phologq: the trip time of the integrator, then the code rule.
+
+phologq specification, section 5, and architecture, section 5:
+
+    t_trip = (Q_trip + Q_inj + q_n) / (I - I_leak) + t_d + t_lag
+    Q_trip = Cf (Vref - Vc - V_os)
+    t_lag  = (1 + Cp/Cf) / omega_u
+    I_leak = I_sw - Vc / R_pd
+    D      = code_of_time(t_start + t_trip, 1 / F_pri)          (phologq/coderule.py)
+
+Signs, each as the transistors see it:
+- I is the photocurrent that pulls charge out of the summing node pd; out ramps up at (I - I_leak)/Cf.
+- V_os = V_os,ota - V_os,cmp: the OTA's offset raises the reset level of out above Vc, and the
+  comparator's offset (the inp - inm at which trip switches) raises the trip level above Vref.
+- Q_inj is the charge that the opening reset switch leaves for the photocurrent to remove: out falls
+  by Q_inj/Cf when start falls (a negative Q_inj lifts out and shortens the trip).
+- I_leak is current into pd that opposes the photocurrent: the switch's leakage I_sw into pd, less the
+  current Vc/R_pd that the photodiode's shunt draws out of pd (design review R3: 10 TOhm, 0.03 pA,
+  which adds to the photocurrent).
+- t_d is the comparator's delay to hold, from out = Vref + V_os,cmp, on the ramp's slope s = (I -
+  I_leak)/Cf: t_d(s) = t_d1 (s_1/s)^p_d, through the two slopes that the block run measures.
+- t_start is the time from the clock edge that starts the exposure to the release of the reset.
+- q_n is a noise charge, rms: reset kT/C on the summing node, kT (Cf + Cp) (architecture, section 3),
+  and the integrating noise at the comparator input times Cf. It enters only the records
+  (code_spread); the deterministic code takes q_n = 0.
+
+The lookup-table rounding is the code rule itself. The second half of this module makes the
+parameters from block runs at one corner (decks on the cells that signoff hands a command bench).
+"""
+import math
+from dataclasses import dataclass, fields, replace
+
+from phologq import coderule
+from phologq.coderule import F_PRI, Q_TRIP, code_of_time
+from phologq.nk_table import BETA, TOTAL_PERIODS
+
+K_B = 1.380649e-23            # J/K
+SPAN_FACTOR = 8.5             # F_pri of the short exposure over the base F_pri
+R_PD = 10e12                  # Ohm, the bench photodiode's shunt (design review R3)
+
+
+@dataclass(frozen=True)
+class Params:
+    cf: float                 # F, feedback capacitance (as the integrator sees it)
+    cp: float                 # F, summing-node capacitance to ground (photodiode, OTA input, switch)
+    vc: float                 # V, reset level from the dac
+    vref: float               # V, trip level from the dac at the trim code
+    v_os: float = 0.0         # V, V_os,ota - V_os,cmp
+    q_inj: float = 0.0        # C, charge the opening switch leaves to be removed
+    i_sw: float = 0.0         # A, switch leakage into pd
+    r_pd: float = math.inf    # Ohm, photodiode shunt from pd to ground
+    omega_u: float = math.inf  # rad/s, the OTA's unity-gain frequency
+    t_d: float = 0.0          # s, comparator delay to hold at slope s_d
+    s_d: float = 0.4e6        # V/s, the slope at which t_d was measured
+    p_d: float = 0.0          # exponent of t_d(s) = t_d (s_d/s)^p_d
+    t_start: float = 0.0      # s, clock edge to reset release
+    q_n: float = 0.0          # C rms, noise charge (records only)
+    temp: float = 27.0        # C
+
+    def __post_init__(self):
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or math.isnan(v):
+                raise ValueError(f"model parameter {f.name} is not a number: {v!r}")
+        for name in ("cf", "r_pd", "omega_u", "s_d"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"model parameter {name} must be positive: {getattr(self, name)!r}")
+        for name in ("cp", "t_d", "t_start", "q_n"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"model parameter {name} must not be negative: {getattr(self, name)!r}")
+        if not self.vref - self.vc - self.v_os > 0:
+            raise ValueError(f"no trip charge: Vref {self.vref} V, Vc {self.vc} V, V_os {self.v_os} V")
+
+
+def ideal(cf=100e-15, vc=0.300, vref=0.700):
+    """Zero non-idealities: Q_trip = Cf (Vref - Vc), 40 fC by default."""
+    return Params(cf=cf, cp=0.0, vc=vc, vref=vref)
+
+
+# --- the equations ---
+
+def q_trip(p):
+    """Q_trip = Cf (Vref - Vc - V_os)."""
+    return p.cf * (p.vref - p.vc - p.v_os)
+
+
+def i_leak(p):
+    """I_leak = I_sw - Vc / R_pd: current into pd that opposes the photocurrent."""
+    return p.i_sw - p.vc / p.r_pd
+
+
+def t_lag(p):
+    """t_lag = (1 + Cp/Cf) / omega_u: the integrator's lag behind a ramp."""
+    return (1.0 + p.cp / p.cf) / p.omega_u
+
+
+def slope(i, p):
+    """Slope of out, (I - I_leak) / Cf, V/s."""
+    return (i - i_leak(p)) / p.cf
+
+
+def t_delay(i, p):
+    """t_d on the ramp of current I: t_d (s_d / s)^p_d."""
+    if p.t_d == 0:
+        return 0.0
+    return p.t_d * (p.s_d / slope(i, p)) ** p.p_d
+
+
+def t_trip(i, p, q_n=0.0):
+    """t_trip = (Q_trip + Q_inj + q_n)/(I - I_leak) + t_d + t_lag, from reset release; inf if the
+    current never reaches the trip charge."""
+    i_net = i - i_leak(p)
+    if i_net <= 0:
+        return math.inf
+    q = max(q_trip(p) + p.q_inj + q_n, 0.0)
+    return q / i_net + t_delay(i, p) + t_lag(p)
+
+
+def exposure(f_pri=F_PRI):
+    """Length of the exposure, T_max: TOTAL_PERIODS primary periods."""
+    return TOTAL_PERIODS / f_pri
+
+
+def code(i, p, f_pri=F_PRI, q_n=0.0):
+    """The code D read for photocurrent I: the code rule at the trip time. Dark reads 0."""
+    t = p.t_start + t_trip(i, p, q_n)
+    if not math.isfinite(t) or t >= exposure(f_pri):
+        return 0
+    return code_of_time(t, 1.0 / f_pri)
+
+
+def code_spread(i, p, f_pri=F_PRI, sigmas=1.0):
+    """Codes at q_n = -sigmas q_n, 0, +sigmas q_n: the noise charge's reach into the code."""
+    return tuple(code(i, p, f_pri, s * sigmas * p.q_n) for s in (-1, 0, 1))
+
+
+def ideal_code(i):
+    """D = beta ln(I / I_min)."""
+    return coderule.ideal_code(i)
+
+
+def response(p, currents=None, f_pri=F_PRI, points=121):
+    """[(I, ideal code, model code)] over 3.4 pA ... 40 nA, log-spaced (or the given currents). At
+    f_pri other than F_PRI the ideal code is beta ln(I / I_min) - beta ln(f_pri / F_PRI): a faster
+    clock reads the same trip time as a lower code."""
+    if currents is None:
+        lo, hi = coderule.I_MIN, 40e-9
+        currents = [lo * (hi / lo) ** (n / (points - 1)) for n in range(points)]
+    shift = BETA * math.log(f_pri / F_PRI)
+    return [(i, ideal_code(i) - shift, code(i, p, f_pri)) for i in currents]
+
+
+def _solve_current(p, t_target, lo=1e-14, hi=1e-5):
+    """The current whose trip time (from the clock edge) is t_target, by bisection in log I;
+    t_trip falls as I rises."""
+    def t_of(i):
+        return p.t_start + t_trip(i, p)
+    if not (t_of(hi) < t_target < t_of(lo)):
+        raise ValueError(f"no current between {lo} and {hi} A trips at {t_target} s")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if t_of(mid) > t_target:
+            lo = mid
+        else:
+            hi = mid
+        if hi / lo < 1 + 1e-12:
+            break
+    return math.sqrt(lo * hi)
+
+
+def t_min(f_pri=F_PRI):
+    """T_min = 1 / (F_pri (e^(1/beta) - 1)): the top of an exposure's range (1 us at 9.51 MHz)."""
+    return 1.0 / (f_pri * (math.exp(1.0 / BETA) - 1.0))
+
+
+def span(p, f_pri=F_PRI, factor=SPAN_FACTOR):
+    """Two exposures, at F_pri and at factor x F_pri (phologq architecture, section 2).
+
+    The bottom is the current that trips at the end of the base exposure, T_max; the top is the
+    current that trips at T_min of the short exposure. Returns dict(i_lo, i_hi, span_db, codes at
+    the ends in each exposure).
+    """
+    i_lo = _solve_current(p, exposure(f_pri))
+    i_hi = _solve_current(p, t_min(factor * f_pri))
+    return dict(i_lo=i_lo, i_hi=i_hi, span_db=20.0 * math.log10(i_hi / i_lo),
+                shift=BETA * math.log(factor),
+                code_base_at_lo=code(i_lo * 1.001, p, f_pri),
+                code_short_at_hi=code(i_hi * 0.999, p, factor * f_pri))
+
+
+# --- parameters from block runs ---
+#
+# Four short decks on the cells of one corner (the header and cells netlist that signoff hands a
+# command bench); each prints `name = number` lines that params_from_figures() reads.
+
+FIGURES = {
+    "integ": ("k_noise_gain", "zt_1k", "fu_ota", "a0_ota_db", "vn_int_v", "out_op"),
+    "release": ("vc_rel", "vref_rel", "out_rst", "out_rel", "out_rel2", "hold_max"),
+    "comparator": ("vos_cmp", "draw_fast", "draw_slow", "vref_cmp"),
+    "leak": ("i_vam", "hold_op"),
+}
+S_FAST = 0.4e6        # V/s, 40 nA into 100 fF (the compdelay ramp)
+S_SLOW = 0.04e6       # V/s, 4 nA into 100 fF (the agreement figure's ramp)
+F_ZT = 1e3            # Hz, the transimpedance's frequency (Cf from 1 / (2 pi f |Zt|))
+T_LAUNCH = 1.5e-9     # s, start's fall at its pin after the clock edge (conversion deck)
+LEVELS = ("core.spice", "channel.spice")
+
+
+def _bench_common(code, sfx=""):
+    """Supply (node vdd+sfx) through 1 Ohm, the reference source, trim pins t0+sfx ... t4+sfx."""
+    bits = [(code >> b) & 1 for b in range(5)]
+    lines = ["* supply through 1 Ohm, reference 0.9 V (each user through its own 1 kOhm), trim pins",
+             "* through 1 kOhm", f"Vsup{sfx} vsup{sfx} 0 {{vdd}}", f"Rsup{sfx} vsup{sfx} vdd{sfx} 1"]
+    if not sfx:
+        lines.append("Vrin vrin 0 {vrefin}")
+    lines += [f"Rt{b}{sfx} t{b}{sfx} {'vdd' + sfx if v else '0'} 1k" for b, v in enumerate(bits)]
+    return lines
+
+
+def _levels(root):
+    return [f".include {root / 'spice' / name}" for name in LEVELS]
+
+
+def deck_integ(header, netlist, code, root):
+    """Integrating channel: k = 1 + Cp/Cf (out over vc), Zt = out/I_pd at 1 kHz (Cf), the OTA's open-loop
+    unity-gain frequency, and the integrating noise at the comparator input. The bench-only DC path
+    (1e15 H and 0.2 V from pd to out) is open at every analysis frequency."""
+    lines = [f"* model block run: integrating channel at trim code {code}", header.rstrip(),
+             netlist.rstrip()] + _levels(root) + _bench_common(code) + [
+        "Vstlo stlo 0 0", "Rst stlo st 1k",
+        "* channel z: AC current out of pd (the photocurrent's small signal); its noise run too",
+        "Rrz vrin rinz 1k", "Xz vdd 0 rinz pdz st t0 t1 t2 t3 t4 holdz channel", "Chz holdz 0 5f",
+        "Cpdz pdz 0 50f", "Rpdz pdz 0 10T", "Iacz pdz 0 0 AC 1",
+        "Lbz xz.xcore.out nbz 1e15", "Vbz nbz pdz 0.2", "Rtcz xz.trip 0 1k",
+        "* channel k: vc driven through 1 uF at 10 kHz: out/vc = 1 + Cp/Cf",
+        "* (each instance on its own supply: an AC excitation of one must not reach another)"] + \
+        _bench_common(code, "k") + [
+        "Rrk vrin rink 1k", "Xk vddk 0 rink pdk st t0k t1k t2k t3k t4k holdk channel", "Chk holdk 0 5f",
+        "Cpdk pdk 0 50f", "Rpdk pdk 0 10T",
+        "Lbk xk.xcore.out nbk 1e15", "Vbk nbk pdk 0.2", "Rtck xk.trip 0 1k",
+        "Vkac kac 0 0 AC 1", "Ckac kac xk.vc 1u",
+        "* the OTA from its own bias in unity feedback, out 0.2 V above inn (mid-ramp), a test",
+        "* source in the loop: its open-loop gain is -v(outo)/v(inno), inn being a gate; load: Cf in",
+        "* series with the summing node (~45 fF), the comparator's input and out's wire (~15 fF)",
+        "Vsupo vsupo 0 {vdd}", "Rsupo vsupo vddo 1",
+        "Xbo vddo 0 ibo ibco bias", "Xo vddo 0 ibo inpo inno outo ota",
+        "Vinpo inpo 0 {vrefin/3}", "Vto outo inno DC 0.2 AC 1", "Clo outo 0 60f",
+        ".ic v(xz.xcore.xrst.q)=0 v(xz.xcore.xrst.qb)={vdd} v(xk.xcore.xrst.q)=0 "
+        "v(xk.xcore.xrst.qb)={vdd}",
+        "+ v(xz.xcore.out)=0.5 v(pdz)=0.3 v(xk.xcore.out)=0.5 v(pdk)=0.3",
+        ".control",
+        "optran 0 0 0 10n 6u 0",
+        "op",
+        "let latch = (v(holdz) lt 0.1) * (v(holdk) lt 0.1) * (v(outo) gt 0.4) * (v(outo) lt 0.6)",
+        "if latch = 0",
+        "  echo \"error: a latch is set, or the OTA is off its operating point\"",
+        "  quit 1",
+        "end",
+        "let outop = v(xz.xcore.out)",
+        "echo \"out_op = $&outop\"",
+        f"ac lin 1 {F_ZT:g} {F_ZT:g}",
+        "let zt = abs(v(xz.xcore.out))",
+        "echo \"zt_1k = $&zt\"",
+        "ac lin 1 10k 10k",
+        "let kk = abs(v(xk.xcore.out) / v(xk.vc))",
+        "echo \"k_noise_gain = $&kk\"",
+        "ac dec 20 10 1g",
+        "let gol = vdb(outo) - vdb(inno)",
+        "meas ac fu when gol=0 fall=1",
+        "meas ac a0 find gol at=10",
+        "echo \"fu_ota = $&fu\"",
+        "echo \"a0_ota_db = $&a0\"",
+        "noise v(xz.xcore.out, xz.vref) Vkac dec 10 13.5 10g",
+        "let vn = onoise_total",
+        "echo \"vn_int_v = $&vn\"",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_release(header, netlist, code, root):
+    """The channel in reset, then released with no photocurrent (the 50 fF, 10 TOhm photodiode only):
+    out's reset level, the level after release (charge injection), vc and vref at the trim code."""
+    lines = [f"* model block run: reset and release at trim code {code}", header.rstrip(),
+             netlist.rstrip()] + _levels(root) + _bench_common(code) + [
+        "Rrin vrin vrefin 1k",
+        "* start high (reset, latch cleared) until 0.6 us, then low; 1 kOhm, 1 ns edge, 10 fF",
+        "Vst sts 0 PWL(0 {vdd} 0.6u {vdd} 0.601u 0)", "Rst sts start 1k", "Cst start 0 10f",
+        "Cpd pd 0 50f", "Rpd pd 0 10T",
+        "Xch vdd 0 vrefin pd start t0 t1 t2 t3 t4 hold channel", "Chold hold 0 5f",
+        ".control",
+        "save v(xch.xcore.out) v(xch.vc) v(xch.vref) v(hold) v(vdd)",
+        "tran 1n 1.2u",
+        "meas tran out_rst avg v(xch.xcore.out) from=0.5u to=0.6u",
+        "meas tran vc_rel avg v(xch.vc) from=0.5u to=0.6u",
+        "meas tran out_rel avg v(xch.xcore.out) from=1.0u to=1.1u",
+        "meas tran out_rel2 avg v(xch.xcore.out) from=1.1u to=1.2u",
+        "meas tran vref_rel avg v(xch.vref) from=1.0u to=1.2u",
+        "meas tran hold_max max v(hold) from=0.65u to=1.2u",
+        "echo \"out_rst = $&out_rst\"", "echo \"out_rel = $&out_rel\"", "echo \"out_rel2 = $&out_rel2\"",
+        "echo \"vc_rel = $&vc_rel\"", "echo \"vref_rel = $&vref_rel\"", "echo \"hold_max = $&hold_max\"",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_comparator(header, netlist, code, root):
+    """The comparator, each from its own bias, inm on the dac's vref at the trim code, trip into the
+    reset latch (2 fF of wire), hold into 5 fF: ramps on inp from vref - 50 mV to vref + 50 mV at 0.4 and
+    0.04 V/us from a source through 1 kOhm (delay to hold from inp = vref), and a DC sweep of inp - vref
+    (the offset: the inp - inm at which trip crosses vdd/2)."""
+    t0 = 0.3e-6
+    t_f, t_s = t0 + 0.1 / S_FAST, t0 + 0.1 / S_SLOW
+    lines = [f"* model block run: comparator at trim code {code}", header.rstrip(),
+             netlist.rstrip()] + _bench_common(code) + [
+        "Rrc vrin rinc 1k", "Xd vdd 0 rinc t0 t1 t2 t3 t4 vcc vrefc dac",
+        "* the latches cleared by a start pulse, then start low",
+        "Vst sts 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0)", "Rst sts st 1k", "Cst st 0 10f",
+        f"* fast ramp, {S_FAST:g} V/s, on top of vref",
+        f"V1 r1 vrefc PWL(0 -0.05 {t0:g} -0.05 {t_f:.9g} 0.05)", "R1 r1 in1 1k",
+        "Xb1 vdd 0 ibo1 ibc1 bias", "Xc1 vdd 0 ibc1 in1 vrefc trip1 comparator", "Cw1 trip1 0 2f",
+        "Xr1 vdd 0 st trip1 vcc vcc vcc hold1 resetsw", "Ch1 hold1 0 5f",
+        f"* slow ramp, {S_SLOW:g} V/s, on top of vref",
+        f"V2 r2 vrefc PWL(0 -0.05 {t0:g} -0.05 {t_s:.9g} 0.05)", "R2 r2 in2 1k",
+        "Xb2 vdd 0 ibo2 ibc2 bias", "Xc2 vdd 0 ibc2 in2 vrefc trip2 comparator", "Cw2 trip2 0 2f",
+        "Xr2 vdd 0 st trip2 vcc vcc vcc hold2 resetsw", "Ch2 hold2 0 5f",
+        "* DC: inp - vref swept through zero",
+        "V3 in3 vrefc 0", "Xb3 vdd 0 ibo3 ibc3 bias", "Xc3 vdd 0 ibc3 in3 vrefc trip3 comparator",
+        "Cw3 trip3 0 2f",
+        ".control",
+        "save v(in1) v(in2) v(vrefc) v(hold1) v(hold2) v(trip3) v(vdd)",
+        f"tran 1n {t_s + 0.2e-6:.9g}",
+        "let vh = v(vdd)[length(v(vdd))-1] / 2",
+        "let d1 = v(in1) - v(vrefc)",
+        "let d2 = v(in2) - v(vrefc)",
+        "meas tran tc1 when d1=0 rise=1",
+        "meas tran th1 when v(hold1)=vh rise=1 from=0.25u",
+        "meas tran tc2 when d2=0 rise=1",
+        "meas tran th2 when v(hold2)=vh rise=1 from=0.25u",
+        "meas tran vr avg v(vrefc) from=0.25u to=0.3u",
+        "let df = th1 - tc1",
+        "let ds = th2 - tc2",
+        "echo \"draw_fast = $&df\"",
+        "echo \"draw_slow = $&ds\"",
+        "echo \"vref_cmp = $&vr\"",
+        "dc V3 -0.02 0.02 0.05m",
+        "let vh3 = v(vdd)[0] / 2",
+        "meas dc vos when v(trip3)=vh3 rise=1",
+        "echo \"vos_cmp = $&vos\"",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_leak(header, netlist, code, root):
+    """The reset switch open (start low, latch cleared by nodeset), inn held at the dac's vc through a
+    0 V ammeter, out at the dac's vref (the end of the ramp): the switch's current into inn."""
+    lines = [f"* model block run: reset switch leakage at trim code {code}", header.rstrip(),
+             netlist.rstrip()] + _bench_common(code) + [
+        "Rrl vrin rinl 1k", "Xd vdd 0 rinl t0 t1 t2 t3 t4 vcl vrefl dac",
+        "Vstl stl 0 0", "Rstl stl st 1k", "Vtr trs 0 0", "Rtr trs tr 1k",
+        "Vam vcl innl 0",
+        "Xr vdd 0 st tr innl vrefl vcl holdl resetsw", "Chl holdl 0 5f",
+        ".nodeset v(xr.q)=0 v(xr.qb)={vdd}",
+        ".control",
+        "op",
+        "let iam = i(Vam)",
+        "let hl = v(holdl)",
+        "echo \"i_vam = $&iam\"",
+        "echo \"hold_op = $&hl\"",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {"integ": deck_integ, "release": deck_release, "comparator": deck_comparator,
+         "leak": deck_leak}
+
+
+class FigureError(ValueError):
+    """A block-run figure is missing, garbled or makes no physical sense."""
+
+
+def _get(figs, deck, name):
+    try:
+        v = figs[deck][name]
+    except (KeyError, TypeError):
+        raise FigureError(f"block run {deck}: figure {name} is missing") from None
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise FigureError(f"block run {deck}: figure {name} is not a finite number: {v!r}")
+    return float(v)
+
+
+def params_from_figures(figs, vdd, temp, t_start=T_LAUNCH, r_pd=R_PD):
+    """Params from the block runs' figures {deck: {name: value}}. Raises FigureError on a missing or
+    garbled figure, or one outside what the circuit can give."""
+    g = {d: {n: _get(figs, d, n) for n in names} for d, names in FIGURES.items()}
+    integ, rel, cmp_, leak = g["integ"], g["release"], g["comparator"], g["leak"]
+    if not 0.3 < integ["out_op"] < 0.7:
+        raise FigureError(f"integrating operating point has out at {integ['out_op']} V (design review R2)")
+    if rel["hold_max"] > vdd / 2 or leak["hold_op"] > 0.1:
+        raise FigureError("the latch set in a block run that needs it clear")
+    if abs(rel["out_rel2"] - rel["out_rel"]) > 1e-3:
+        raise FigureError(f"out did not settle after release: {rel['out_rel']} V then {rel['out_rel2']} V")
+    if not integ["zt_1k"] > 0:
+        raise FigureError(f"transimpedance {integ['zt_1k']} is not positive")
+    cf = 1.0 / (2 * math.pi * F_ZT * integ["zt_1k"])
+    k = integ["k_noise_gain"]
+    if not 1.0 <= k < 10.0:
+        raise FigureError(f"1 + Cp/Cf = {k} is outside 1 ... 10")
+    cp = (k - 1.0) * cf
+    if not integ["fu_ota"] > 0:
+        raise FigureError(f"unity-gain frequency {integ['fu_ota']} is not positive")
+    vos_ota = rel["out_rst"] - rel["vc_rel"]
+    vos_cmp = cmp_["vos_cmp"]
+    q_inj = cf * (rel["out_rst"] - rel["out_rel"])
+    td_fast = cmp_["draw_fast"] - vos_cmp / S_FAST
+    td_slow = cmp_["draw_slow"] - vos_cmp / S_SLOW
+    if not (td_fast > 0 and td_slow > 0):
+        raise FigureError(f"comparator delay is not positive after its offset: {td_fast} s at "
+                          f"{S_FAST:g} V/s, {td_slow} s at {S_SLOW:g} V/s")
+    p_d = math.log(td_slow / td_fast) / math.log(S_FAST / S_SLOW)
+    i_sw = -leak["i_vam"]          # the ammeter carries current from vc into inn: the switch takes it
+    t_abs = temp + 273.15
+    q_reset2 = K_B * t_abs * (cf + cp)
+    q_n = math.sqrt(q_reset2 + (cf * integ["vn_int_v"]) ** 2)
+    return Params(cf=cf, cp=cp, vc=rel["vc_rel"], vref=rel["vref_rel"], v_os=vos_ota - vos_cmp,
+                  q_inj=q_inj, i_sw=i_sw, r_pd=r_pd, omega_u=2 * math.pi * integ["fu_ota"],
+                  t_d=td_fast, s_d=S_FAST, p_d=p_d, t_start=t_start, q_n=q_n, temp=temp)
+
+
+def measure_params(folder, header, netlist, code, vdd, temp, root, log=print, workers=2):
+    """Run the four block decks (at most `workers` at once) and return (Params, figures)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from phologq import spice
+
+    def one(name):
+        text = DECKS[name](header, netlist, code, root)
+        return name, spice.run(text, folder, f"model_{name}", FIGURES[name], timeout=900)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        figs = dict(pool.map(one, DECKS))
+    for name, values in figs.items():
+        log(f"block run {name}: " + ", ".join(f"{k} = {v:.6g}" for k, v in values.items()))
+    return params_from_figures(figs, vdd, temp), figs
+
+
+def describe(p):
+    """One line a term: the parameters and what each costs at 4 nA."""
+    i = 4e-9
+    t = t_trip(i, p)
+    return "\n".join([
+        f"Cf = {p.cf * 1e15:.3f} fF, Cp = {p.cp * 1e15:.2f} fF (1 + Cp/Cf = {1 + p.cp / p.cf:.4f})",
+        f"Vc = {p.vc * 1e3:.3f} mV, Vref = {p.vref * 1e3:.3f} mV, V_os = {p.v_os * 1e3:.3f} mV",
+        f"Q_trip = {q_trip(p) * 1e15:.4f} fC, Q_inj = {p.q_inj * 1e15:.4f} fC, q_n = {p.q_n * 1e15:.4f} fC rms",
+        f"I_sw = {p.i_sw * 1e12:.5f} pA, shunt {p.vc / p.r_pd * 1e12:.4f} pA: I_leak = {i_leak(p) * 1e12:.5f} pA",
+        f"omega_u = 2 pi x {p.omega_u / 2 / math.pi / 1e6:.3f} MHz: t_lag = {t_lag(p) * 1e9:.2f} ns",
+        f"t_d = {p.t_d * 1e9:.2f} ns at {p.s_d / 1e6:g} V/us, exponent {p.p_d:.3f}: "
+        f"{t_delay(i, p) * 1e9:.2f} ns at 4 nA",
+        f"t_start = {p.t_start * 1e9:.2f} ns; at 4 nA t_trip = {t * 1e6:.5f} us",
+    ])
+
+
+def with_changes(p, **kw):
+    return replace(p, **kw)

@@ -1,0 +1,48 @@
+"""The integrating-mode guards of design review R2: a railed operating point prints no figure.
+
+Each test runs a bench deck at tt (1.2 V, 27 C) in plain ngspice, changed so that the integrator's output
+leaves 0.3-0.7 V at the operating point, and requires that the deck prints no figure.
+"""
+import re
+from pathlib import Path
+
+import pytest
+
+from phologq import convert, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_deck(tmp_path, name, edit):
+    text = (ROOT / "benches" / name).read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include spice/", f".include {ROOT}/spice/")
+    changed = edit(body)
+    assert changed != body, "the edit found nothing to change"
+    deck = "\n".join([title, convert.tt_header(), convert.cells_netlist(), changed])
+    spice.write_spiceinit(tmp_path)
+    (tmp_path / "deck.sp").write_text(deck)
+    import subprocess
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=900, stdin=subprocess.DEVNULL)
+    return proc.stdout + proc.stderr
+
+
+def figures(log, name):
+    return re.findall(rf"^\s*{name}\s*=\s*\S+", log, re.MULTILINE)
+
+
+def test_pm_int_prints_nothing_when_out_rails(tmp_path):
+    # 40 nA left on with the bench-only DC path: out runs to the rail
+    log = run_deck(tmp_path, "pm_int.sp", lambda s: re.sub(r"^Ipd pd 0 \S+", "Ipd pd 0 40n", s,
+                                                          flags=re.MULTILINE))
+    assert "Doing analysis at TEMP" in log
+    assert not figures(log, "pm_deg")
+
+
+def test_noise_prints_nothing_when_out_leaves_the_window(tmp_path):
+    # the integrating channel's out started at 1.0 V instead of mid-ramp: outside 0.3-0.7 V
+    log = run_deck(tmp_path, "noise.sp", lambda s: s.replace("v(xi.xcore.out)=0.5", "v(xi.xcore.out)=1.0"))
+    assert "Doing analysis at TEMP" in log
+    assert not figures(log, "vn_mv")
+    assert "outside 0.3-0.7 V" in log

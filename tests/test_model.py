@@ -1,0 +1,239 @@
+"""The model (phologq/model.py) and the model bench's figure, on known answers."""
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from phologq import coderule
+from phologq import model as m
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# figures as the four block runs print them (values of the same order as a typical corner)
+FIGS = {
+    "integ": {"k_noise_gain": 1.5, "zt_1k": 1.0 / (2 * math.pi * 1e3 * 100e-15), "fu_ota": 10e6,
+              "a0_ota_db": 64.0, "vn_int_v": 0.3e-3, "out_op": 0.56},
+    "release": {"vc_rel": 0.300, "vref_rel": 0.700, "out_rst": 0.301, "out_rel": 0.3012,
+                "out_rel2": 0.3012, "hold_max": 1e-7},
+    "comparator": {"vos_cmp": -1e-3, "draw_fast": 6e-9, "draw_slow": -5e-9, "vref_cmp": 0.700},
+    "leak": {"i_vam": 2e-15, "hold_op": 1e-7},
+}
+
+
+def figs(**changes):
+    out = {d: dict(v) for d, v in FIGS.items()}
+    for key, value in changes.items():
+        deck, name = key.split("__")
+        if value is None:
+            del out[deck][name]
+        else:
+            out[deck][name] = value
+    return out
+
+
+# --- the equations ---
+
+def test_zero_nonidealities_reproduce_the_code_rule():
+    p = m.ideal()
+    assert m.q_trip(p) == pytest.approx(coderule.Q_TRIP)
+    for i, want in ((40e-9, 94), (12e-9, 81), (4e-9, 70)):
+        assert m.code(i, p) == want == coderule.code_of_current(i)
+
+
+def test_full_response_is_the_code_rule_with_ideal_parameters():
+    p = m.ideal()
+    for i, ideal, got in m.response(p, points=61):
+        assert got == coderule.code_of_current(i)
+        assert -1.17 - 1e-9 <= got - ideal <= 0.77 + 1e-9 or got == 0
+
+
+def test_the_short_exposure_reads_beta_ln_8_5_lower():
+    p = m.ideal()
+    rows = m.response(p, currents=[300e-12, 1e-9, 3e-9], f_pri=m.SPAN_FACTOR * coderule.F_PRI)
+    for i, ideal, got in rows:
+        assert ideal == pytest.approx(coderule.ideal_code(i) - 21.40, abs=0.01)
+        assert abs(got - ideal) <= 1.2
+
+
+def test_two_exposures_span_100_db():
+    s = m.span(m.ideal())
+    assert s["i_lo"] == pytest.approx(3.4e-12, rel=1e-3)
+    assert s["i_hi"] == pytest.approx(340e-9, rel=1e-3)
+    assert s["span_db"] == pytest.approx(100.0, abs=0.01)
+    assert s["shift"] == pytest.approx(21.4, abs=0.01)
+
+
+def test_t_lag_shifts_the_40n_trip_by_its_own_amount():
+    base = m.ideal()
+    lagged = m.with_changes(base, cp=60e-15, omega_u=2 * math.pi * 10e6)
+    lag = (1 + 60e-15 / 100e-15) / (2 * math.pi * 10e6)       # 25.5 ns
+    assert m.t_lag(lagged) == pytest.approx(lag)
+    assert m.t_trip(40e-9, lagged) - m.t_trip(40e-9, base) == pytest.approx(lag, rel=1e-9)
+    # 1 us + 25 ns crosses the lead-in's end (10 periods, 1.0515 us) only with more lag: 94 stays
+    assert m.code(40e-9, lagged) == 94
+    # a lag of 60 ns moves 40 nA out of the lead-in: code 93
+    assert m.code(40e-9, m.with_changes(base, omega_u=1 / 60e-9)) == 93
+
+
+def test_a_factor_of_two_in_cf_is_caught():
+    p = m.ideal()
+    assert m.code(4e-9, m.with_changes(p, cf=200e-15)) == m.code(4e-9, p) - 7      # beta ln 2 = 6.9
+    assert m.code(4e-9, m.with_changes(p, cf=50e-15)) == m.code(4e-9, p) + 7
+
+
+def test_the_sign_of_the_offset_is_caught():
+    p = m.ideal()
+    up, down = m.with_changes(p, v_os=+20e-3), m.with_changes(p, v_os=-20e-3)
+    assert m.q_trip(up) == pytest.approx(38e-15)      # V_os,ota lifts out's start: less to integrate
+    assert m.q_trip(down) == pytest.approx(42e-15)
+    assert m.t_trip(4e-9, up) < m.t_trip(4e-9, p) < m.t_trip(4e-9, down)
+
+
+def test_the_sign_of_the_leakage_is_caught():
+    p = m.ideal()
+    # switch leakage into pd opposes the photocurrent: the trip comes later
+    into = m.with_changes(p, i_sw=0.5e-12)
+    assert m.t_trip(4e-12, into) > m.t_trip(4e-12, p)
+    # the photodiode's shunt draws vc/R out of pd: it adds to the photocurrent (design review R3)
+    shunt = m.with_changes(p, r_pd=10e12)
+    assert m.i_leak(shunt) == pytest.approx(-0.03e-12)
+    assert m.t_trip(4e-12, shunt) == pytest.approx(40e-15 / 4.03e-12)
+    # 100 GOhm: 3 pA of dark current; 3.4 pA reads about 6 codes high
+    dark = m.with_changes(p, r_pd=100e9)
+    assert m.code(3.5e-12, dark) - m.code(3.5e-12, p) in (6, 7)
+
+
+def test_injection_and_delay_add_where_the_equation_says():
+    p = m.ideal()
+    q = m.with_changes(p, q_inj=0.4e-15, t_d=10e-9, s_d=0.4e6, p_d=0.5)
+    # at 40 nA the slope is 0.4 V/us: t_d itself; at 4 nA, ten times slower: t_d sqrt(10)
+    assert m.t_delay(40e-9, q) == pytest.approx(10e-9)
+    assert m.t_delay(4e-9, q) == pytest.approx(10e-9 * math.sqrt(10))
+    assert m.t_trip(4e-9, q) == pytest.approx(40.4e-15 / 4e-9 + 10e-9 * math.sqrt(10))
+
+
+def test_dark_reads_zero_and_noise_moves_the_code():
+    p = m.ideal()
+    assert m.code(1e-12, p) == 0
+    assert m.code(0.0, p) == 0
+    noisy = m.with_changes(p, q_n=4e-15)          # 10 % of the trip charge: one code each way
+    lo, mid, hi = m.code_spread(4e-9, noisy)
+    assert lo > mid > hi
+
+
+def test_parameters_that_make_no_sense_raise():
+    with pytest.raises(ValueError):
+        m.Params(cf=0.0, cp=0.0, vc=0.3, vref=0.7)
+    with pytest.raises(ValueError):
+        m.Params(cf=100e-15, cp=0.0, vc=0.3, vref=0.3)
+    with pytest.raises(ValueError):
+        m.Params(cf=100e-15, cp=float("nan"), vc=0.3, vref=0.7)
+
+
+# --- parameters from block runs ---
+
+def test_parameters_from_the_block_runs():
+    p = m.params_from_figures(FIGS, vdd=1.2, temp=27.0)
+    assert p.cf == pytest.approx(100e-15)
+    assert p.cp == pytest.approx(50e-15)
+    assert p.v_os == pytest.approx(1e-3 - (-1e-3))
+    assert p.q_inj == pytest.approx(100e-15 * (0.301 - 0.3012))       # out rose: negative
+    assert p.i_sw == pytest.approx(-2e-15)
+    assert p.omega_u == pytest.approx(2 * math.pi * 10e6)
+    # delay after the offset's share of the crossing: 6 ns + 2.5 ns, -5 ns + 25 ns
+    assert p.t_d == pytest.approx(8.5e-9)
+    assert m.t_delay(4e-9 + m.i_leak(p), p) == pytest.approx(20e-9, rel=1e-6)
+    assert p.q_n > math.sqrt(m.K_B * 300.15 * 150e-15)
+
+
+@pytest.mark.parametrize("key", ["integ__zt_1k", "release__out_rel", "comparator__vos_cmp",
+                                 "leak__i_vam", "integ__fu_ota"])
+def test_a_missing_block_run_figure_raises(key):
+    with pytest.raises(m.FigureError):
+        m.params_from_figures(figs(**{key: None}), vdd=1.2, temp=27.0)
+
+
+@pytest.mark.parametrize("value", ["0.7", float("nan"), float("inf"), [0.7], True])
+def test_a_garbled_block_run_figure_raises(value):
+    with pytest.raises(m.FigureError):
+        m.params_from_figures(figs(release__vref_rel=value), vdd=1.2, temp=27.0)
+
+
+def test_a_missing_deck_raises():
+    broken = figs()
+    del broken["leak"]
+    with pytest.raises(m.FigureError):
+        m.params_from_figures(broken, vdd=1.2, temp=27.0)
+
+
+@pytest.mark.parametrize("key,value", [
+    ("integ__out_op", 1.15),            # railed integrating operating point (design review R2)
+    ("release__hold_max", 1.2),         # latch set during the release run
+    ("release__out_rel2", 0.31),        # out still moving after release
+    ("integ__k_noise_gain", 0.5),       # 1 + Cp/Cf below 1
+    ("comparator__draw_slow", -40e-9),  # negative delay after the offset
+])
+def test_block_run_figures_that_cannot_be_raise(key, value):
+    with pytest.raises(m.FigureError):
+        m.params_from_figures(figs(**{key: value}), vdd=1.2, temp=27.0)
+
+
+def test_block_decks_ask_for_their_figures():
+    for name, builder in m.DECKS.items():
+        text = builder("* header\n", "* cells\n", 15, ROOT)
+        for fig in m.FIGURES[name]:
+            assert f'"{fig} = ' in text, (name, fig)
+        assert "t4" in text and ".end" in text
+
+
+def test_block_decks_follow_the_trim_code():
+    text = m.deck_release("* header\n", "* cells\n", 0b10110, ROOT)
+    assert "Rt0 t0 0 1k" in text and "Rt1 t1 vdd 1k" in text and "Rt4 t4 vdd 1k" in text
+    assert "Rt3 t3 0 1k" in text
+
+
+# --- the bench's figure ---
+
+@pytest.mark.parametrize("model_code,transistor_code,want", [(71, 70, 1), (69, 70, 1), (70, 70, 0),
+                                                               (68, 70, 2), (72, 70, 2)])
+def test_err_lsb_is_absolute_for_errors_of_both_signs(model_code, transistor_code, want):
+    assert _bench().err_lsb(model_code, transistor_code) == want
+
+
+@pytest.mark.parametrize("bad", [None, 70.5, "70", True])
+def test_err_lsb_refuses_a_garbled_code(bad):
+    with pytest.raises(ValueError):
+        _bench().err_lsb(bad, 70)
+    with pytest.raises(ValueError):
+        _bench().err_lsb(70, bad)
+
+
+# --- the records (make targets, not CI) ---
+
+def test_records_write_the_response_and_the_span(tmp_path):
+    import csv
+    from phologq import records
+    p = m.ideal()
+    records.write_response(tmp_path / "response.csv", p, "ideal parameters")
+    rows = list(csv.reader(open(tmp_path / "response.csv")))[2:]
+    assert float(rows[0][0]) == pytest.approx(3.4e-12) and float(rows[-1][0]) == pytest.approx(40e-9)
+    assert all(r[2] == r[3] for r in rows)                     # ideal model = the code rule
+    lines = records.write_span(tmp_path, p, "ideal parameters")
+    assert any("span: 100.00 dB" in line for line in lines)
+    span_rows = list(csv.reader(open(tmp_path / "span.csv")))[2:]
+    assert float(span_rows[-1][0]) == pytest.approx(340e-9)
+    # 340 nA reads full scale in the short exposure, as 40 nA does in the base one; combined with
+    # the shift of beta ln 8.5 it lies within 1 LSB of beta ln(340 nA / 3.4 pA) = 115.1
+    assert int(span_rows[-1][2]) == 94 and int(span_rows[-1][3]) == 94
+    assert abs(float(span_rows[-1][4]) - float(span_rows[-1][1])) < 1
+    mid = [r for r in span_rows if 1e-9 < float(r[0]) < 2e-9][0]
+    assert int(mid[2]) - int(mid[3]) in (21, 22)         # the short exposure reads 21.4 codes lower

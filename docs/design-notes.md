@@ -1,0 +1,210 @@
+# phologq — design notes
+
+One entry for each design failure met on the way: what failed, its cause, the fix, and the run
+that showed it. "Scratch" runs are exploratory decks that are not part of the project; the runs
+named by command are the project's own benches. All figures are from the schematic (no block is
+drawn yet) on 2026-12-22.
+
+## The channel, its conversion benches and the noise bench
+
+
+- **Whole-channel conversions too slow for CI.** What failed: one 4 nA conversion with the logic at
+  80.8 MHz took 3 min 52 s (44 705 time points for 15.6 us) and would have put the trim of every tripq
+  point at 15 minutes. Cause: ngspice tightens trtol to 1 when XSPICE devices are present, and every
+  event of the co-simulated logic (both clock edges) is a breakpoint after which the time step restarts
+  small; a 1 ns maximum step (`tran 1n`) added the rest. Fix: `.option xtrtol=7` (ngspice's own default
+  trtol; trip time moved by 0.05 %), a 10 ns maximum step (trip time moved by 0.5 ns at 40 nA), and
+  `stop when v(done) > 0.9 vdd`: 1 min 44 s. Run: scratch copies of the conversion deck, tt, 4 nA.
+  A clock made inside the digital domain (d_osc) gave the same point count: the events, not the analog
+  clock edges, set it.
+- **Control-language comparisons redirected output.** What failed: `let worst = (d0 > d31) * ...` in
+  compdelay and `(v(d0) > vh)` in the conversion deck wrote stray files and left figures empty. Cause: `>`
+  is output redirection in ngspice's control language. Fix: `gt`, `le` throughout.
+- **Inner nets of the channel named wrongly.** What failed: compdelay measured `v(xa.xcore.trip)`, which
+  does not exist. Cause: trip is a port of the core, so its net is the channel's, `xa.trip`. Fix: the
+  channel-level names (`xa.trip`, `xa.vref`) and the core-level one only for `xa.xcore.out`.
+- **Noise bench: the latch set at its operating point.** What failed: the integrating channel's
+  operating point had hold = 1 (switch closed) and k read 2.54. Cause: gmin stepping drops `.nodeset`,
+  and in the transient that finds the operating point the comparator's trip is high for a moment and sets
+  the latch. Fix: optran from `.ic` on the latch with hold = 0, trip held low through a bench-only 1 kOhm
+  (out sits 0.2 V under vref there, where trip is low anyway), and no figure unless every latch is at
+  hold = 0 and the reset channel's is too: k = 1.59. Run: signoff sim noise, tt.
+- **Noise bench: a servo to balance the comparator did not settle.** What failed: an inductor-fed DC
+  servo (1e15 H) never moved in the transient that finds the operating point (vn_cmp read 1.6e8 mV), and a
+  pair of DC sweeps to the exact balance took 5 minutes and then failed the transient operating point at
+  the balanced, very high gain point. Fix: the comparator term is taken at inp = inm, where its first
+  stage is linear (systematic offset under 2 mV, first-stage gain ~18-27), from the first stage's output
+  noise referred to the input; the later stages' noise is left out and said so in the deck.
+- **Noise over the limit (open).** vn_mv 0.66 mV at tt, 70 C (reset 0.335, integrating 0.558 up to
+  10 GHz, comparator 0.128): the integrating term is the OTA's noise at out multiplied by k = 1.59, with a
+  plateau of the out node up to ~100 MHz. The OTA is being reworked against it.
+- **Flow: 9 die-level density violations (open, three attempts).** On a die of about 50 flip-flops the
+  kit's density rules (AFil.g/g1, M1-M5.j/k, M2-M4Fil.h/k) fail: no fill 12, USE_FILL=1 9, a denser
+  core 13 (bash flow/run.sh). Route DRC and antenna are 0; setup and hold slack are met at both corners.
+
+## Integrator OTA and reset switch
+
+
+- **OTA input gate leaks into the summing node.** First cut: thin-oxide sg13_lv_pmos pair
+  (W 8 um, L 1 um). Its gate current into inn was 5.9 pA at tt, 2.0 pA at ss/0 C and 19.7 pA at
+  ff/70 C (op, scratch deck), opposite to the photocurrent, which is more than the 3.4 pA at the
+  bottom of the range. Cause: direct tunnelling through the thin oxide (gate about 0.45 V from
+  source, plus a per-width overlap part: about 2.3 pA even at L = 0.13 um). Fix: a thick-oxide
+  sg13_hv_pmos pair, W 60 um, L 0.4 um, bulk on the tail (own n-well) for headroom. Gate current
+  now below 1 fA at every corner; tail keeps 155 mV at ss, 1.08 V, 0 C with 1 uA bias.
+- **Switch PMOS next to inn leaks.** Thin-oxide T-switch PMOS (gate at vdd, 1 V from inn) leaked
+  0.55 pA into inn at ff/70 C (budget 0.3 pA). Cause: gate-overlap tunnelling. Fix: that one
+  device is thick-oxide (sg13_hv_pmos 0.3/0.4 um); leakage now below 0.015 pA (ff, 70 C, out at
+  0.3, 0.5 and 0.8 V, inn offset -2 to +8 mV). Scratch deck, transient to steady state.
+- **Junction areas off by 1e6.** First deck wrote as = W*0.29 with no unit on 0.29 (m^2 taken
+  as um^2): two poles near 100 Hz in the first AC run. Fix: numbers from the kit's finger rule.
+- **Latch state at the operating point.** The pm_int operating point landed at hold = 1 (switch
+  closed) at ff_hot in the scratch runs and at tt with the real comparator. Cause: the op
+  needs gmin stepping (direct Newton fails, in part on the floating Rz-Cc node), which drops
+  .nodeset; during stepping and at a UIC start the comparator's trip is high for a moment
+  and sets the latch. Fix: pm_int drives the latch inputs from the bench (start and trip low
+  through 1 kOhm; the comparator's trip drives a 4 fF stand-in of the latch input), starts the
+  latch from q = 0, and takes the operating point from a 6 us transient (optran, no gmin or
+  source stepping). The guard (hold, start, 0.3 < out < 0.7, pd at vc, no DC-path current)
+  prints nothing otherwise; checked with 40 nA left on, which rails out at 1.2 V: no figure.
+- **ngspice traps met.** `reset` after alterparam segfaulted in an OSDI deck (used `alter
+  @src[acmag]` instead); `<` and `>` inside `let` are shell redirections in the control language
+  (use lt, gt); vectors made in the op plot must be read as op1.name after an AC run.
+- **GBW and reset settling at ss_cold on the bias block's current.** With Cc = 0.73 pF the OTA
+  drew 5.4 uA at ss/1.08 V/0 C (bias output 0.68 uA), GBW 6.9 MHz and the reset from vref took
+  226 ns to settle to 1 mV (budget 200 ns with the comparator delay). Fix: Cc 0.60 pF: GBW
+  8.1-8.3 MHz there, settling 180 ns (scratch transient with the real bias, dac, comparator).
+- **Noise budget missed (open).** Integrated OTA noise at out while integrating, ideal bias and
+  a noiseless vc, 13.5 Hz up: 0.20 mV to 10 MHz, 0.51 mV to 1 GHz at tt, 70 C (budget 0.15 mV).
+  Cause: in-band white noise goes as G*kT*n(1+gm3/gm1)/Cc with G = 1 + Cp/Cf ~ 1.6 and Cc set
+  by GBW >= 8 MHz on a 4 uA tail; above the loop band the second stage and Rz leave a
+  ~25 nV/rtHz plateau at out up to ~100 MHz, which is the out node's kT/C and only the
+  comparator's bandwidth filters. Not fixed: it needs more current (Cc and gm1 up together) or
+  a lower GBW, both outside this block's budget. Scratch decks; no committed noise bench here.
+
+## Comparator, bias and string DAC
+
+
+- **Comparator: mirror ratios off by 50 % (first cuts).** What failed: the tail gave 4.8 uA for a
+  3 uA design (ratio 6 of a 1 um-wide reference into one 6 um finger). Cause: narrow-width effect of
+  sg13_lv_nmos at w = 1 um against a single wide finger. Fix: every mirror in unit fingers
+  (w = 1 um, l = 2 um, ng = N). Run: scratch operating point, tt.
+- **Comparator: delay hidden by systematic offset.** What failed: early cuts read 4-9 ns on the
+  0.4 V/us ramp because stage 2's W/L did not match the stage-1 load, so the trip came 1-5 mV
+  before v(inp) = v(inm) (and at ss, 1.08 V, vref 0.763 V, -5 mV, a negative delay). Cause: the
+  second stage switches where its current equals its sink, not at the balance of stage 1. Fix:
+  stage-2 device sized (0.3/0.4 um, one 0.5 uA sink finger) so the static trip point stays within
+  +-1.8 mV of inm at every corner, and delays judged with that offset in view. Run: scratch DC sweep
+  and 0.4 V/us ramp, tt, ss 1.08 V 0 C, ff 1.32 V 70 C.
+- **Comparator: 20-28 ns delay with a 2 um-long stage-2 gate on o1.** Cause: the first stage's gm
+  over the capacitance at o1 sets the response to a slow ramp (o1 moves as omega_u1 * s * t^2 / 2);
+  the 2 um^2 gate of stage 2 dominated that capacitance. Fix: a small stage-2 device and a 4.5 uA
+  tail: 6.3-11.9 ns at both vref ends at tt, ss_cold, ff_hot and the crossings. Run: scratch ramp.
+- **Comparator noise over budget (open).** The estimate (stage-1 output noise over its 30 MHz
+  bandwidth, divided by its gain of 27) reads 0.33 mV at tt and 0.27 mV at ff, 70 C, against the
+  0.15 mV budget; white noise of the pair and its PMOS load dominates (flicker is small from
+  13.5 Hz). Longer, narrower loads tried once: 0.26 mV but the systematic offset rose to -6 mV and
+  the pair lost headroom at vref 0.763 V. Not fixed; next: more tail current within the 8 uA (the
+  stages after the pair draw only after a trip) or a stage-1 bandwidth set by design, each checked
+  against the 12 ns delay. Run: scratch .noise, tt and ff 70 C.
+- **Bench control lines: `>` in ngspice control language is output redirection.** What failed: the
+  first startup deck wrote files named `0.02` and `sca)` and its figures were empty. Cause: `let x =
+  (a > b) * a ...` redirects. Fix: `gt`, `lt`, `le` in every comparison. Run: scratch startup deck.
+- **Bias self-starts without its start-up.** With the start-up device removed the weak-inversion
+  multiplier (loop gain K = 4 at small currents) still started in 0.5 us at tt from leakage; the
+  start-up is kept (it starts the bias within the supply ramp at every corner) but its removal is not
+  a fault that the startup row would catch.
+- **Comparator chattered and oscillated on a 1 mV/ms ramp at ss, 1.08 V, 0 C.** What failed: trip
+  rose, fell and rose again within 60 ns of the crossing and o3 kept swinging rail to rail for the
+  rest of the run. Cause: stage 3 was an NMOS common source with a PMOS current source whose gate was
+  ib; o3's 1 V swing coupled into ib through that gate-drain capacitance (ib is a 1/gm node of
+  ~50 kOhm) and moved the tail and sink currents, a loop with gain at the near-zero overdrive of a
+  slow ramp. Fix: stage 3 is a CMOS inverter on o2, with nothing tied to the bias lines; one clean
+  trip and no further edge for 0.5 ms after it at ss_cold and 0.8 ms at tt. Cost: delay up ~1-2 ns
+  (12.7 ns worst at ss_cold, vref 0.642 V, over the 12 ns budget, under the 20 ns limit). Run: scratch
+  slow-ramp deck (inp and inm each through 1 kOhm, 2 pF on inm).
+- **Bias output spread 0.69-1.40 uA (open).** The weak-inversion beta multiplier is PTAT and follows
+  the rppd corner: 0.97 uA at tt 27 C, 0.69 uA at ss_cold 0 C, 1.39 uA at ff_hot 70 C (signoff sim
+  startup, each corner). At 0.69 uA the comparator's delay at ss, 1.08 V, 0 C, vref 0.642 V is
+  14.7 ns (scratch ramp deck with a 0.69 uA ib), against 12.7 ns at 1 uA: over the 12 ns budget,
+  under the 20 ns limit. Not fixed; next: a flatter reference (a beta multiplier nearer strong
+  inversion, or a PTAT/CTAT sum) or more delay margin in the comparator.
+
+## Second pass (scratch and sign-off runs of 2026-12-22, schematic)
+
+- **Start-up bench passed with the start-up removed.** What failed: with the kick device (XMS1)
+  deleted from a scratch copy of the bias, the startup deck still printed settle_us = 0.01 us at tt:
+  the supply ramp's coupling alone lifts the multiplier out of its zero-current point. Cause: the
+  deck began from whatever state the ramp left, never from the degenerate one. Fix: a bench-only
+  switch holds each copy's vbn at vss (every multiplier and output device off) until its supply ramp
+  ends, then opens (1e15 Ohm); the start-up still sees the whole ramp. With the start-up: settle_us
+  0.76-1.70 us over tt, ss_cold, ff_hot at 0 and 70 C (signoff sim startup, each corner). Without it
+  (scratch copy, plain ngspice on the same deck): no figure at ss, 1.08 V, 0 C (the bias never starts
+  within the run), so the row fails; but 4.9 us at tt 27 C and 4.1 us at ff 0 C, under the 10 us limit.
+  Cause of the partial catch: the weak-inversion multiplier (K = 4) has loop gain above 1 at the zero
+  point and grows out of it from leakage, fast where leakage is high. Not changed: making the zero
+  point stable so that the fault shows everywhere would weaken the bias.
+- **Comparator noise 0.20 mV against 0.15 (fixed).** Cause: the pair (4/2 um, 2.25 uA a side) sat in
+  moderate inversion, so its gm/Id was low and the white noise of pair and load (42 nV/rtHz over
+  20.8 MHz) set 0.19 mV. Fix: the pair at W/L = 8 (8/1 um, same gate area, so the same Pelgrom
+  mismatch and flicker) and the tail at 5.5 uA: vn_cmp_mv 0.128 at tt 70 C and 0.116 at ff_hot 70 C
+  (signoff sim noise). A 16/1 um pair read 0.115 but its drain capacitance at o1 cost ~2 ns of delay.
+- **Comparator delay 16.2 ns at ss_cold 0 C with the real bias current (fixed).** What failed: the
+  first cut's 12.7 ns (ideal 1 uA) became 16.2 ns on the whole channel (signoff sim compdelay, ss_cold,
+  0 C, code 0), where the bias gives 0.69 uA. Cause: o2 was charged by a 0.5 uA (0.35 uA at ss 0 C)
+  stage and o1 by a moderate-inversion pair. Fix: the pair above, stage 2 at 1 uA (M5 0.5/0.4 um, two
+  sink fingers, M5 resized for a systematic offset of -0.1 to -2.1 mV from ss 0 C to ff 70 C):
+  10.2 ns worst (ss_cold 0 C, code 0), 7.9 ns tt, 6.2 ns ff_hot. Run: signoff sim compdelay per corner.
+- **Minimum-length stage-3 inverter stopped the channel transient (reverted).** What failed: with the
+  o3 inverter at l = 0.13 um the compdelay deck at ff, 1.32 V, 70 C stopped with 'timestep too small'
+  at the trip and printed no delay. Cause: not found; the run completes with l = 0.3 um. Fix: kept
+  l = 0.3 um (0.7 ns slower). Run: signoff sim compdelay --corner ff_hot, and the same run deck with
+  each comparator swapped in.
+- **Comparator current over 8 uA while trip is high (open).** Idle 7.4 uA at tt (ideal 1 uA into ib,
+  scratch transient); while trip is high, from a trip until the reset brings out under vref, stage 2
+  adds 1.4 uA (1 uA nominal: its sink fingers sit at Vds = vdd against the 0.45 V of their diode), 8.9
+  uA. Next: a cascoded or longer sink, or a stage 2 that turns off once the latch has set.
+- **Start-up kick absent on the 1 ms ramp at 70 C (open).** What failed: at tt, 70 C the start-up
+  node xs sits at 18 mV at the end of the 1 ms ramp, so XMS1 never conducts; the 1.70 us settling
+  there comes from leakage (1.77 us with the start-up removed, same deck). Cause: CS's coupling current
+  on a 1 ms ramp (~0.18 nA) is drained by the off-state current of the release device XMS3
+  (0.5/2 um) at 70 C. Tried once in scratch: XMS3 at 0.3/8 um lifts xs to 0.12 V and gives 1.32 us
+  (tt 70 C) and 1.16 us (ff 70 C), still no full kick; not adopted. Next: a larger CS against a
+  release device with far less off-state current (a stacked or thick-oxide device), checked for the
+  zero-static-current condition once started. Run: scratch copy of the startup deck, tt and ff 70 C.
+- **Bias output spread 0.69-1.40 uA: not worked on in this pass.**
+
+## Quantizer logic, code rule, d_cosim and flow
+
+
+- Logic bench, first run (benches/logic.py, 2026-12-22): failures = 250 on a correct RTL.  Cause:
+  the bench read hold times and done times in ps into 32-bit integers; every time beyond
+  2^31 ps (2.147 ms) wrapped negative.  Fix: `longint` for both in benches/logic_tb.sv.
+  Rerun: failures = 0, unknowns = 0.
+- Logic bench too slow (same day): 80 s and then 130 s wall with a checker that woke at every
+  clock edge and a clock whose half periods were recomputed from integers every cycle.  Fix:
+  event-driven checks (an edge counter, a monitor on done's edges), half periods held as realtime,
+  the vectors split into two files of equal length run side by side, mid-period duplicates kept
+  only where steps start before period 2000.  Now 25-26 s wall.
+- d_cosim with a missing .vvp (scratch deck and tests/test_cosim.py, ngspice 45): ngspice exits 0
+  after "Unable to open input file" and "mismatched XSPICE/co-simulator input counts", with the
+  outputs stuck; in one of two runs of the same deck it deadlocked (two threads in futex wait)
+  until the 300 s time-out.  Fix: phologq/cosim.run_ngspice checks that each .vvp exists before
+  ngspice starts, runs with stdin closed and a time-out, and check_log raises on those warnings.
+- d_cosim path case (scratch deck): sim_args=["Chan.vvp"] opened "chan.vvp".  Fix: link_lower()
+  makes a lower-case link in the run folder and ngspice runs in that folder.
+- Cosim done time (tests/test_cosim.py, first run): done's analog edge came 0.19 ns later than
+  the bridges' 0.7 ns, against a 0.2 ns tolerance.  Cause: adc_bridge sees clk only at analog time
+  points (1 ns maximum step).  Fix: tolerance 1 ns, still 12x below one period at 80.8 MHz; noted
+  in phologq/cosim.py.
+- tests/test_nk_table.py, first run: T_max = 111 863 periods checked at 9.51 MHz missed 40 fC /
+  3.4 pA by 2 us.  Cause: 111 863 comes from the exact F_pri = 1/(1 us (e^0.1 - 1)) = 9.508 MHz.
+  Fix: the test uses the exact F_pri; the code rule still runs the bench clock at 9.51 MHz.
+- Flow violations (flow/run.sh, 2026-12-22), unmet: the routed logic has 0 routing DRC and 0
+  antenna nets, but the platform's KLayout deck (sg13g2_minimal.lydrc) reports the kit's global
+  density rules on the whole 190 um die, one item each.  Attempt 1 (CORE_UTILIZATION 25, no fill):
+  12 items (AFil.g/g1, M1-M5.j/k, M2-M5Fil.h/k, TM1.c/d, TM2.c/d).  Attempt 2 (+ USE_FILL = 1):
+  9 items (TopMetal and M5Fil cleared; AFil.g/g1, M1-M5.j/k, M2-M4Fil.h/k remain).  Attempt 3
+  (+ CORE_UTILIZATION 55, PLACE_DENSITY 0.75): 13 items (adds AFil.g2/g3, GFil.g, M1Fil.h/k);
+  reverted to attempt 2.  Cause: a die of ~50 flops is mostly empty; its Activ and Metal1
+  density stays under the chip-level minimum.  Not fixed: flow_violations stays pending.
