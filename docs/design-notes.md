@@ -1,9 +1,9 @@
 # phologq — design notes
 
 One entry for each design failure met on the way: what failed, its cause, the fix, and the run
-that showed it. "Scratch" runs are exploratory decks that are not part of the project; the runs
-named by command are the project's own benches. All figures are from the schematic (no block is
-drawn yet) on 2026-12-22.
+that showed it. "Scratch" runs are exploratory decks kept outside the project; runs named by
+command are the project's own benches. All figures are from the schematic (no block is drawn yet),
+2026-12-22.
 
 ## The channel, its conversion benches and the noise bench
 
@@ -81,6 +81,26 @@ drawn yet) on 2026-12-22.
   ~25 nV/rtHz plateau at out up to ~100 MHz, which is the out node's kT/C and only the
   comparator's bandwidth filters. Not fixed: it needs more current (Cc and gm1 up together) or
   a lower GBW, both outside this block's budget. Scratch decks; no committed noise bench here.
+- **Noise row missed: 0.663 mV at tt, 70 C (limit 0.5).** signoff noise, before this change: tt
+  0.663, ss_cold 0.639, ff_hot 0.648 mV; integrating term 0.54-0.58 mV. Cause: with ~50 fF of wire
+  and gate on out, above the loop band out is held only by 1/gm5 through Cc and Rz, and the noise
+  of M5, M6 and Rz there (10 MHz-300 MHz) integrated to ~0.47 mV of the 0.56 (scratch .noise
+  spectra, tt, 70 C, with the real bias and dac; 0.52 mV with ideal ones). Fix: CL, a 14 x 14 um
+  cmim (~0.30 pF) from out to vss, with Rz 36 -> 42 kOhm (rppd l 70 -> 80 um) for the phase margin.
+  Now (signoff noise): tt 0.482, ss_cold 0.467, ff_hot 0.450 mV; pm_reset >= 63.3 deg, pm_integrate
+  >= 79.8 deg at every corner at 0 and 70 C. Tried and dropped (scratch): CL 16-18 um with Rz
+  100 um (noise 0.44-0.47 mV, but the reset from vref settled in 210-224 ns at ss, 1.08 V, 0 C,
+  and the reset margin at ff, 70 C was 61.4 deg with 18 um); Cc 0.49 pF (settles in 155-166 ns but
+  the reset margin at ff, 70 C falls to 55-57 deg).
+- **Bias noise reaches out through ib (open).** About 0.15 mV rms of the integrating term (tt,
+  70 C) is the bias block's output current noise on the ota's ib (with an ideal 1 uA there the
+  term falls from 0.31 to 0.26 mV; the comparator's ib is not the path). It enters through both
+  the tail M7 and the load M6, partly cancelling; an RC filter on the mirror gates (resistor plus
+  ~1 pF) is the next step; not tried.
+- **Reset settling at the top trim code (open).** Scratch transient with the real bias, dac and
+  comparator, ss, 1.08 V, 0 C, 40 nA, settling to 1 mV from hold rising: code 16 180 ns with
+  this ota (and with the first cut), but code 31 (vref 0.763 V) took 193 ns with the first cut,
+  which is over 200 - 12 ns; not rerun at code 31 with CL.
 
 ## Comparator, bias and string DAC
 
@@ -130,7 +150,7 @@ drawn yet) on 2026-12-22.
   under the 20 ns limit. Not fixed; next: a flatter reference (a beta multiplier nearer strong
   inversion, or a PTAT/CTAT sum) or more delay margin in the comparator.
 
-## Second pass (scratch and sign-off runs of 2026-12-22, schematic)
+### Second pass (scratch and sign-off runs of 2026-12-22, schematic)
 
 - **Start-up bench passed with the start-up removed.** What failed: with the kick device (XMS1)
   deleted from a scratch copy of the bias, the startup deck still printed settle_us = 0.01 us at tt:
@@ -208,3 +228,32 @@ drawn yet) on 2026-12-22.
   (+ CORE_UTILIZATION 55, PLACE_DENSITY 0.75): 13 items (adds AFil.g2/g3, GFil.g, M1Fil.h/k);
   reverted to attempt 2.  Cause: a die of ~50 flops is mostly empty; its Activ and Metal1
   density stays under the chip-level minimum.  Not fixed: flow_violations stays pending.
+
+## The model and its bench
+
+
+- OTA open-loop run (model block run "integ"): with the DC feedback through 1e15 H and inn held by 1 F,
+  the operating point from `optran` is the transient's end, where the 1 F still holds inn at 0 V: the
+  OTA sat railed (out 1.2 V) and the unity-gain frequency read 67 kHz. Cause: an L-C DC path cannot
+  settle in a 6 us transient op. Fix: unity feedback with the test source in the loop (out = inn +
+  0.2 V DC, AC 1), gain = -v(out)/v(inn) (inn is a gate): 10.8 MHz, 64 dB at tt. Run: scratch decks
+  at tt, 2026-12-22.
+- Same deck: the three AC excitations (1 A into one channel's pd, 1 V into another's vc, the OTA's
+  test source) shared one supply through 1 Ohm and reached each other through it: the OTA's gain
+  read 3 dB at 10 Hz. Fix: each instance on its own supply source. Run: as above.
+- First bench run under signoff at tt (22:07): the trim conversion at code 8 stopped with "timestep
+  too small" at the string DAC node xch.xdac.sb2 at 0.42 us, with spice/ota.spice under rework in
+  the working tree (Rz 80 um, CL 14 um). The bench failed as it must (no figure, exit 1). The
+  figures in the report come from a run by hand on the committed cells.
+- The two-exposure records first added beta ln 8.5 to the ideal code of the fast exposure; a faster
+  clock reads the same trip time as a lower code (80.8 MHz reads 21.4 codes lower). Caught by the
+  records' test on the span file (34 LSB apart at 1 nA); fixed in model.response() and
+  records.run_ends(). The ends.csv of the 40 nA / 340 nA run (scratch, tt) was written before the fix:
+  its ideal column for 340 nA reads 136.53 where it should read 93.73; the model and transistor codes
+  in it are unaffected.
+- Model against transistors at 340 nA, 8.5 x F_pri (tt, trim code 15, cells of the 21:32 channel run):
+  the model reads 92, the transistors 90 (trip 144.7 ns against 168.5 ns). At 3.4 V/us the OTA's
+  first stage carries Cc x slope = 2 uA of its 4 uA tail, so its input leaves the linear range and the
+  lag exceeds the linear (1 + Cp/Cf)/omega_u that the model carries (22.4 ns). Not fixed: it needs a
+  large-signal lag term (tail current and Cc from a block run). 40 nA at F_pri agrees (94, 94; 1.0293
+  against 1.0268 us).
