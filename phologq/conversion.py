@@ -22,7 +22,11 @@ T_LEAD = 0.4e-6                # s, reset before the exposure (the bias and DAC 
 Q_MAX = 56e-15                 # C, the largest trip charge a run allows for: code 31 at cap wcs, +10 %
 LEVELS = ("core.spice", "channel.spice")   # levels above the leaf cells, included by path
 VVP = "phologq_logic.vvp"      # the quantizer compiled for ivlng, in each run folder (lower case)
-TSTEP = 10e-9                  # s, the largest time step (the clock edges set their own breakpoints)
+# s, the largest time step: under the comparator's decision (3.6 to 10 ns), so that the step control
+# follows the regenerative edge at the trip.  At 10 ns the 9.51 MHz conversions (few clock
+# breakpoints) crossed the trip in 10 ns steps and stopped with 'timestep too small' (ff_hot at
+# 0 C 1.32 V and 70 C 1.08 V); the 80.8 MHz trim conversions cost the same at 2 ns (94 s and 95 s).
+TSTEP = 2e-9
 TIMEOUT = 1800                 # s, a guard against a hung co-simulation; a run that hits it fails
 
 

@@ -17,6 +17,16 @@ command are the project's own benches. All figures are from the schematic (no bl
   `stop when v(done) > 0.9 vdd`: 1 min 44 s. Run: scratch copies of the conversion deck, tt, 4 nA.
   A clock made inside the digital domain (d_osc) gave the same point count: the events, not the analog
   clock edges, set it.
+- **Trip-charge runs stopped at the trip at ff_hot.** What failed: in CI's signoff run, the 9.51 MHz
+  conversion of tripq stopped with 'timestep too small, cause unrecorded' at the trip, at ff_hot 0 C
+  1.32 V and 70 C 1.08 V (2 of 12 corner points); the same decks at 80.8 MHz ran. Cause: with few clock
+  breakpoints the step had grown to its 10 ns maximum as the comparator's second stage began to
+  regenerate (o2 from 0.06 to 0.42 V in the last 10 ns step; its decision takes 3.6 to 10 ns), and the
+  next step's Newton iteration failed at every step size. Fix: a 2 ns maximum step, under the
+  comparator's decision: both points convert (code 70), in 25 s against 15 s; the 80.8 MHz trim
+  conversions are unchanged in time (94 s and 95 s) and in their done edge (10.4299 and 10.4301 us).
+  Run: the failing decks of the CI run, copied and rerun with a 2 ns step; then signoff sim tripq at
+  ff_hot.
 - **Control-language comparisons redirected output.** What failed: `let worst = (d0 > d31) * ...` in
   compdelay and `(v(d0) > vh)` in the conversion deck wrote stray files and left figures empty. Cause: `>`
   is output redirection in ngspice's control language. Fix: `gt`, `le` throughout.
@@ -35,9 +45,19 @@ command are the project's own benches. All figures are from the schematic (no bl
   the balanced, very high gain point. Fix: the comparator term is taken at inp = inm, where its first
   stage is linear (systematic offset under 2 mV, first-stage gain ~18-27), from the first stage's output
   noise referred to the input; the later stages' noise is left out and said so in the deck.
-- **Noise over the limit (open).** vn_mv 0.66 mV at tt, 70 C (reset 0.335, integrating 0.558 up to
-  10 GHz, comparator 0.128): the integrating term is the OTA's noise at out multiplied by k = 1.59, with a
-  plateau of the out node up to ~100 MHz. The OTA is being reworked against it.
+- **Noise over the limit (open).** First figure: vn_mv 0.66 mV at tt, 70 C (reset 0.335, integrating
+  0.558 up to 10 GHz, comparator 0.128): the integrating term is the OTA's noise at out multiplied by
+  k = 1 + Cp/Cf, with a plateau of the out node up to ~100 MHz. Fix tried: a MIM load capacitor at the
+  OTA's output (with the Miller capacitor and zero resistor resized to keep the phase margins, pm_rst
+  63.3 and pm_int 79.8 degrees at the worst corner), which cuts the plateau: 0.490 mV at tt and
+  0.526 mV at ff_hot, 70 C (signoff sim noise). Still over 0.5 mV at ff_hot; on the pending list.
+- **Noise bench: k read from vc under-stated the retained charge.** What failed: k taken as out over
+  vc read 1.59 at tt but would read low at ff_hot, where the bench photodiode node follows vc only by
+  0.70 at 10 kHz. Cause: k = 1 + Cp/Cf is the summing node's own charge balance, so it must be referred
+  to the node that holds the charge, not to the source that moves it. Fix: k measured as v(out) over
+  v(pd) with vc driven at 10 kHz: 1.64 at tt, 1.57 at ss_cold and 1.73 at ff_hot (Cf at its bcs value),
+  where out over vc reads 1.21 (CI's signoff run, noise at 70 C). Why pd follows vc only 0.70
+  there is not explained yet.
 - **Flow: 9 die-level density violations (open, three attempts).** On a die of about 50 flip-flops the
   kit's density rules (AFil.g/g1, M1-M5.j/k, M2-M4Fil.h/k) fail: no fill 12, USE_FILL=1 9, a denser
   core 13 (bash flow/run.sh). Route DRC and antenna are 0; setup and hold slack are met at both corners.

@@ -27,6 +27,6 @@ that answers it does not exist yet; it stands in `signoff/pending`).
 | id | case | answered by | state |
 |---|---|---|---|
 | S1 | a start pulse that meets only its analog minimum can be missed or half-seen by the logic | start is a synchronous input (the header of `rtl/channel_logic.sv`, `phologq/coderule.py`, README's interface table): launched from a rising clk edge, high across at least two rising edges; the flow's SDC times it against clk (input delay 20 % of the period) with setup and hold slack met at both corners; the logic bench starts every exposure with the shortest allowed pulse and restarts mid-exposure | fixed in the logic and the SDC; the datasheet's statement of it is not written yet |
-| S2 | the reset noise term measured v(out), missing most of the retained charge | `benches/noise.sp` integrates v(out) − k·v(pd) in the reset state, with k = 1 + Cp/Cf measured in the same deck (out over vc at 10 kHz while integrating), through a bench-only controlled source | fixed (k = 1.59 at tt) |
+| S2 | the reset noise term measured v(out), missing most of the retained charge | `benches/noise.sp` integrates v(out) − k·v(pd) in the reset state, with k = 1 + Cp/Cf measured in the same deck (out over pd while integrating, with vc driven at 10 kHz), through a bench-only controlled source | fixed (k = 1.64 at tt, 1.57 at ss_cold, 1.73 at ff_hot, 70 °C; CI's signoff run) |
 | S3 | the noise bench biased the comparator far from its trip point | `benches/noise.sp` adds a comparator at its decision point (inp = inm = 0.704 V, first stage linear), its first-stage output noise referred to its input and integrated to 20.8 MHz, in the sum | fixed |
 | S4 | the model-agreement row passes any negative error | `benches/model.py` prints err_lsb = \|model code − transistor code\|; `tests/test_model.py` tests it with errors of both signs | fixed |
