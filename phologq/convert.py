@@ -33,7 +33,9 @@ def tt_header():
     libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
             ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
     lines = ["* typical corner"] + [f".lib {models / f} {s}" for f, s in libs]
-    lines += [".temp 27", ".param vdd=1.2", ".param vrefin=0.9"]
+    lines += [".temp 27", ".param vdd=1.2", ".param vrefin=0.9",
+              "* the simulator options of signoff/phologq.toml (its [spice] table gives the reasons)",
+              ".option reltol=1e-4 method=gear chgtol=1e-15"]
     return "\n".join(lines) + "\n"
 
 

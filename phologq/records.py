@@ -107,7 +107,6 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = convert.tt_header()
     netlist = Path(args.netlist).read_text() if args.netlist else convert.cells_netlist()
-    header += ".option reltol=1e-4 method=gear\n"
     code = args.code
     if code is None:
         code = conversion.trim_through_pins(folder, header, netlist).code

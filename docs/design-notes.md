@@ -27,16 +27,24 @@ command are the project's own benches. All figures are from the schematic (no bl
   conversions are unchanged in time (94 s and 95 s) and in their done edge (10.4299 and 10.4301 us).
   Run: the failing decks of the CI run, copied and rerun with a 2 ns step; then signoff sim tripq at
   ff_hot.
-- **A trim conversion at ss stopped at the trip after the 2 ns step.** What failed: in the next CI
-  signoff run, the 80.8 MHz trim conversion at ss_cold, code 5 (27 C, 1.2 V), stopped with 'timestep
-  too small, cause unrecorded' at 10.389 us, as trip rose through 0.5 V (hold still low); the same
-  deck is in the channel, tripq and model benches at ss_cold, so those rows gave no value there. It
-  had run with the 10 ns step. Cause: the reset latch's nets q, qb and qn carried no wire load, so the
-  latch regenerated on junction capacitance alone, and the step had grown to 0.36 ns as its NOR2 began
-  to switch. Fix: a 0.5 fF wire-load estimate on each of q, qb and qn (each runs to three or four
-  gates). Run: the failing deck, copied and rerun with the loads (t_hold 10.3898 us, code 49); then all
-  32 trim codes at 80.8 MHz, 27 C, 1.2 V at tt, ss_cold and ff_hot with the loads: 96 of 96 converted
-  (a scratch sweep with phologq.conversion, not kept).
+- **Transients stopped at the trip, at one corner or another (chgtol).** What failed: after the 2 ns
+  step, CI's next signoff run stopped the 80.8 MHz trim conversion at ss_cold, code 5 (27 C, 1.2 V),
+  with 'timestep too small, cause unrecorded' at 10.389 us, as trip rose through 0.5 V; that deck is
+  in the channel, tripq and model benches at ss_cold, so those rows gave no value there. A 0.5 fF
+  wire-load estimate on each of the reset latch's nets q, qb and qn (they had none) let that deck and
+  all 32 trim codes at tt, ss_cold and ff_hot convert, but the next CI run stopped compdelay at
+  ss_cold, 0 C, 10 ns after its comparator crossed ('trouble with node vdd'), where it had run before.
+  Each netlist change moved the failure to another corner. Cause: ngspice's step control compares
+  each node's charge error with chgtol, 1e-14 C by default, more than a 1 fF latch or comparator node
+  holds at 1 V, so those nodes did not limit the step, and Newton failed at every step size once the
+  latch regenerated inside a long step. Its iteration limit (itl4 100) and gmin did not help; trtol 1,
+  Gear order 1, trapezoidal integration and chgtol 1e-16 each ran. Fix: chgtol = 1e-15 C in the
+  signoff configuration's simulator options (and in the typical header of `make convert` and `make
+  records`), keeping the latch's wire loads, which a drawn latch will have. In that trim deck (with the
+  latch's loads) hold rises at 10.3898 us with 1e-14, 10.3923 us with 1e-15 and 10.3919 us with 1e-16;
+  compdelay at ss_cold, 0 C reads 10.28 ns (10.24 before the loads). Run times were not compared
+  cleanly (the reruns shared the machine with a CI run); CI's wall time is the record. Run: the failing decks of both CI runs, copied and
+  rerun with each option; then CI.
 - **Control-language comparisons redirected output.** What failed: `let worst = (d0 > d31) * ...` in
   compdelay and `(v(d0) > vh)` in the conversion deck wrote stray files and left figures empty. Cause: `>`
   is output redirection in ngspice's control language. Fix: `gt`, `le` throughout.
