@@ -16,13 +16,44 @@ reads the trip time. It is a hard macro with production trim, on IHP SG13G2 at 1
 
 ## Results
 
-Each row of the locked limits, its worst value over the corners and conditions that signoff ran, and
+Each row of the locked limits (and the project's own row code_restart), its worst value over the corners and conditions that signoff ran, and
 where that value came from. **Schematic** means the hand-written transistor netlists of `spice/` with
-estimated wire loads (no block is drawn yet); nothing here comes from an extracted layout or the model.
-The run: `signoff sim signoff/phologq.toml BENCH --corner C` on 2026-12-22 (the bench and corner in the
-table); CI's `signoff run` makes the same figures on every landing.
+estimated wire loads (no block is drawn yet); nothing here comes from an extracted layout. The logic
+rows come from the quantizer RTL in Icarus and from the quantizer routed by ORFS at its own slow and
+fast Liberty corners (signoff labels them tt).
 
-RESULTS_TABLE
+The run that made every figure: CI's `signoff run signoff/phologq.toml`, from `.ci/run` in a fresh
+clone with an empty HOME, on 2026-12-23 at commit 6ce1294 (verdict SIGNOFF OPEN: every miss is on the
+pending list; CI wall time 2968 s). The table is that run's own table (build/signoff/phologq/spec),
+with the row keys and the source column added.
+
+| key | row | limit | worst | unit | where | least | greatest | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| code_40n | Code at 40 nA after trim at 27 C (ideal 93.7), whole channel | at least 91.7, at most 95.7 | 94 | LSB | tt | 94 | 94 | schematic | met |
+| code_12n | Code at 12 nA after trim at 27 C (ideal 81.7), whole channel | at least 79.7, at most 83.7 | 81 | LSB | tt | 81 | 81 | schematic | met |
+| code_4n | Code at 4 nA after trim at 27 C (ideal 70.7), whole channel | at least 68.7, at most 72.7 | 70 | LSB | tt | 70 | 70 | schematic | met |
+| channel_typ | Whole channel at typical: largest \|code - ideal\| | at most 2 | 0.703 | LSB | tt | 0.703 | 0.703 | schematic | met |
+| trip_charge | Trip charge after one trim at 27 C, at 0 and 70 C and both supply ends | at least 39.2, at most 40.8 | 39.81 | fC | ff_hot temp=70 vdd=1.08 | 39.81 | 40.13 | schematic | met |
+| trip_charge_mm | Trip charge after one trim at 27 C, under mismatch | at least 39.2, at most 40.8 | 40.151 | fC | tt temp=0 vdd=1.08 sample 4 | 39.895 | 40.151 | schematic | met |
+| trip_spread | Untrimmed trip charge (mid trim code) under mismatch, within 5% | at least 38, at most 42 | 41.139 | fC | tt temp=0 vdd=1.08 sample 2 | 40.041 | 41.139 | schematic | met (stretch) |
+| comp_delay | Comparator delay on a 0.4 V/us ramp | at most 20 | 10.281 | ns | ss_cold temp=0 | 3.642 | 10.281 | schematic | met |
+| pm_integrate | Integrator phase margin with the photodiode load, integrating | at least 55 | 79.848 | deg | ss_cold temp=70 | 79.848 | 84.404 | schematic | met |
+| pm_reset | Integrator phase margin with the photodiode load, in reset | at least 55 | 63.295 | deg | ff_hot temp=70 | 63.295 | 68.783 | schematic | met |
+| startup | Bias start-up: time from the end of the supply ramp to within 2% of the final current | at most 10 | 1.6902 | us | tt temp=70 | 0.77763 | 1.6902 | schematic | met |
+| noise | Noise at the comparator input, rms, without photocurrent shot noise: an estimate from .noise plus reset kT/C | at most 0.5 | 0.52632 | mV | ff_hot temp=70 | 0.46889 | 0.52632 | schematic | missed (pending) |
+| noise_stretch | Noise at the comparator input, stretch (estimate from .noise plus reset kT/C) | at most 0.35 | 0.52632 | mV | ff_hot temp=70 | 0.46889 | 0.52632 | schematic | missed (stretch) |
+| power | Power of the analog blocks and the string, on transistors | at most 40 | 25.291 | uW | tt | 25.291 | 25.291 | schematic | met |
+| model_agree | Model code minus transistor code at 4 nA, after trim; parameters from this corner's block runs | at most 1 | 0 | LSB | tt | 0 | 0 | model against schematic | met |
+| logic_bench | Self-checking quantizer bench: codes that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | quantizer RTL in Icarus | met |
+| logic_reset | Reset test: unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | quantizer RTL in Icarus | met |
+| flow_setup | Quantizer setup slack, slow and fast corners, 5% derate | at least 0 | 8.0269 | ns | tt | 8.0269 | 8.0269 | routed quantizer (ORFS) | met |
+| flow_hold | Quantizer hold slack, slow and fast corners, 5% derate | at least 0 | 0.1029 | ns | tt | 0.1029 | 0.1029 | routed quantizer (ORFS) | met |
+| flow_violations | Routing, antenna and DRC violations of the routed quantizer | at most 0 | 9 |  | tt | 9 | 9 | routed quantizer (ORFS) | missed (pending) |
+| code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | schematic | met |
+
+The same run's planted faults, each applied to a copy: cmp_stage2_length (the comparator's second
+stage lengthened) is caught by comp_delay, and logic_sync_one_flop (the hold synchronizer cut to one
+flop) by logic_bench.
 
 Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
