@@ -34,9 +34,16 @@ def tt_header():
             ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
     lines = ["* typical corner"] + [f".lib {models / f} {s}" for f, s in libs]
     lines += [".temp 27", ".param vdd=1.2", ".param vrefin=0.9",
-              "* the simulator options of signoff/phologq.toml (its [spice] table gives the reasons)",
-              ".option reltol=1e-4 method=gear chgtol=1e-15"]
+              "* the simulator options of signoff's configuration, where their reasons are",
+              f".option {sim_options()}"]
     return "\n".join(lines) + "\n"
+
+
+def sim_options():
+    """The simulator options of signoff/phologq.toml's [spice] table, read there so both agree."""
+    import tomllib
+    with open(conversion.ROOT / "signoff" / "phologq.toml", "rb") as f:
+        return tomllib.load(f)["spice"]["options"]
 
 
 def cells_netlist():

@@ -54,9 +54,8 @@ XT3n vc offn mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 XT3p vc on mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * wire load estimate
 C_mid mid vss 0.5f
-* wire load estimates on the latch's nets (each runs to three or four gates). Without them the
-* latch regenerates on junction capacitance alone, and a trim conversion at ss, code 5, stopped on a
-* too-small time step as trip crossed NOR2's threshold
+* wire load estimates on the latch's nets: q runs to NOR2, the switch drive and the hold inverter,
+* qb and qn to one gate each; a few um of Metal1 apiece, rounded up to 0.5 fF
 C_q q vss 0.5f
 C_qb qb vss 0.5f
 C_qn qn vss 0.5f

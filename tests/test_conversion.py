@@ -77,3 +77,10 @@ def test_clock_period_and_edges():
 def test_run_refuses_without_the_compiled_logic(tmp_path):
     with pytest.raises(conversion.spice.SimError, match="compiled logic"):
         conversion.run(tmp_path, "x", HEADER, "", vdd=1.2, i_pd=4e-9, code=16)
+
+
+def test_typical_header_carries_signoffs_simulator_options():
+    from phologq import convert
+    opts = convert.sim_options()
+    assert "chgtol=1e-15" in opts and "method=gear" in opts
+    assert f".option {opts}\n" in convert.tt_header()
