@@ -51,7 +51,7 @@ with the row keys and the source column added.
 | flow_violations | Routing, antenna and DRC violations of the routed quantizer | at most 0 | 9 |  | tt | 9 | 9 | routed quantizer (ORFS) | missed (pending) |
 | code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | schematic | met |
 
-The same run's planted faults, each applied to a copy: cmp_stage2_length (the comparator's second
+The same run's planted faults (patches in tests/cases/faults/, each applied to a copy): cmp_stage2_length (the comparator's second
 stage lengthened) is caught by comp_delay, and logic_sync_one_flop (the hold synchronizer cut to one
 flop) by logic_bench.
 
