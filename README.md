@@ -23,8 +23,8 @@ rows come from the quantizer RTL in Icarus and from the quantizer routed by ORFS
 fast Liberty corners (signoff labels them tt).
 
 The run that made every figure: CI's `signoff run signoff/phologq.toml`, from `.ci/run` in a fresh
-clone with an empty HOME, on 2026-12-23 at commit 6ce1294 (verdict SIGNOFF OPEN: every miss is on the
-pending list; CI wall time 2968 s). The table is that run's own table (build/signoff/phologq/spec),
+clone with an empty HOME, on 2026-12-23 at commit 4d439d7 (verdict SIGNOFF OPEN: every miss is on the
+pending list; CI wall time 3141 s; the run at 6ce1294 gave the same values). The table is that run's own table (build/signoff/phologq/spec),
 with the row keys and the source column added.
 
 | key | row | limit | worst | unit | where | least | greatest | from | status |

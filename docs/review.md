@@ -17,7 +17,7 @@ that answers it does not exist yet; it stands in `signoff/pending`).
 | R5 | trim range off-centre for cmim corners | vref − vc = 404 mV at code 16 (`spice/dac.spice`, 403.99 mV at tt); `tests/test_trim.py` finds codes 26 and 6 for 90.1 and 110 fF, five codes or more from either end; tripq prints trim_code at each point and logs its distance from both ends | met |
 | R6 | comparator common mode at the trim extremes | `benches/compdelay.sp` runs codes 0 and 31 side by side and prints the worse | met: delay_ns within 20 ns at every corner at 0 and 70 °C |
 | R7 | noise sum left terms out | `benches/noise.sp` prints the reset, integrating and comparator terms and their sum, labelled an estimate; vc and vref noise enter through the real dac | open: the sum misses 0.5 mV (signoff/pending) |
-| R8 | CI time of trim walks | the trim makes three or four conversions (`tests/test_trim.py`), the first two side by side; `.ci/run` prints its wall time | met |
+| R8 | CI time of trim walks | the trim makes three or four conversions (`tests/test_trim.py`), the first two side by side; `.ci/run` prints its wall time | met for the trim (three or four conversions); CI's wall time is 3141 s at the last fresh-clone run, over the 30-minute aim (signoff/pending, ci_time) |
 | R9 | comparator delay bench cannot reach `out` | compdelay drives 40 nA into pd (0.4 V/µs at out by construction) and probes out as an inner net | met on the schematic; `out` labelled in the layout waits for the layout |
 | R10 | exposure 12.09 ms against 11.8 ms | `phologq/nk_table.py` cuts code 0's step to 7 867 periods (111 863 in all); `benches/logic.py` checks done at 111 863 + 2 edges in the dark | met |
 | R11 | restart and the range ends in the model | (a) `spice/resetsw.spice`: R (start) dominates S; the channel bench's restart case (code_restart, a project row: 70 ± 2). (b) `phologq/model.py` carries t_lag = (1 + Cp/Cf)/ω_u from its own OTA run; `make records` compares model and transistors at 40 nA and, at 8.5 × F_pri, 340 nA | (a) met; (b) built: 40 nA agrees (94 and 94, tt); at 340 nA the model reads 92 and the transistors 90 (tt, a record, not a row): at 3.4 V/µs the OTA's first stage leaves its linear range and the lag exceeds the linear term; open |
