@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= pm_int
 CORNER ?= tt
 
-.PHONY: all setup rtl table check test signoff pending convert bench records clean
+.PHONY: all setup rtl table layout check test signoff pending convert bench records stepcheck crossings clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,10 +30,20 @@ build/logic/phologq_logic.vvp: rtl/*.sv rtl/nk_table.svh phologq/nk_table.py
 	cmp build/logic/nk_table.svh rtl/nk_table.svh
 	$(PYTHON) -m phologq.cosim build $@
 
+# the drawn cells, from their Magic scripts, into build/layout (the core places the other three)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := ota resetsw comparator
+layout: $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@test build/layout/$*.mag -nt layout/$*.tcl || { cat build/layout/$*.log; echo "layout: $* not written"; exit 1; }
+build/layout/core.mag: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
 check: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -45,13 +55,17 @@ convert: setup rtl
 	$(PYTHON) -m phologq.convert $(I)
 
 # one bench at one corner while designing, e.g. make bench BENCH=pm_int CORNER=ss_cold
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/phologq.toml $(BENCH) --corner $(CORNER)
 
 # the model's long records (phologq specification, section 5; design review R11): full response
 # 3.4 pA-40 nA, the 100 dB two-exposure span, and model against transistors at 34 pA, 40 nA, 340 nA
 records: rtl
 	$(PYTHON) -m phologq.records --transistors
+
+# the largest time step of the macro-alone conversion against a 2 ns reference, at every corner
+stepcheck:
+	$(PYTHON) -m phologq.stepcheck
 
 clean:
 	rm -rf build

@@ -1,81 +1,97 @@
 noise: noise at the comparator input, rms, without photocurrent shot noise -- an estimate
 * An estimate from .noise (ngspice has no periodic noise analysis), in three terms summed in power:
 *  reset  the charge that the opening reset switch leaves on the summing node, referred to the output:
-*         v(out) - (1 + Cp/Cf) v(pd) in the reset state (design review R7 and the second review's case
-*         on the retained charge), with k = 1 + Cp/Cf measured below as v(out)/v(pd) when vc moves
-*         (the summing node's own charge balance: vc alone would read low where pd does not follow it
-*         fully, 0.70 at ff_hot 70 C), 13.5 Hz to 10 GHz;
+*         v(out) - k v(pd) in the reset state, k = 1 + Cp/Cf measured below, 13.5 Hz to 10 GHz
 *  integ  v(out) - v(vref) while integrating, with the dac, from 13.5 Hz (1/(2 pi 11.76 ms), the longest
-*         exposure) to 10 GHz;
-*  cmp    the comparator's own noise at its decision point: a comparator with inp = inm = 0.704 V
-*         (its systematic offset, under 2 mV, keeps the first stage linear: a gain of ~27 moves o1 by
-*         less than 60 mV), the noise of its first stage's output (o1)
-*         referred to its input frequency by frequency (inoise) and integrated from 13.5 Hz to
-*         20.8 MHz, the noise bandwidth 1/(4 t_d) of a 12 ns decision (the delay budget). The later
-*         stages' noise, divided by the first stage's gain, is left out.
-* Integrating mode has no DC path through Cf: the operating point is the end of a 6 us transient from
-* out = 0.5 V (mid-ramp, by .ic) with the latch at hold = 0, and a bench-only 1e15 H inductor in series
-* with 0.2 V gives the DC path that a plain operating point would need; it is open at every analysis
-* frequency. No figure is printed unless 0.3 V < v(out) < 0.7 V there (design review R2).
-* Each channel: supply through 1 Ohm, reference through 1 kOhm, trim code 16 (t4 high) through 1 kOhm,
-* the photodiode 50 fF and 10 TOhm (its current source, noiseless here, is left out: no shot noise).
+*         exposure) to 10 GHz
+*  cmp    the comparator's first stage at its decision point (inp = inm = 0.704 V), output noise
+*         referred to the input and integrated to 1/(4 t_d), t_d being this corner's own delay from
+*         out = vref to trip on the integrator's 0.4 V/us ramp at code 16, measured in this deck; the
+*         later stages' noise, divided by the first stage's gain, is left out
+* k is out over pd of the integrating channel at 1 kHz, with the AC in series with that channel's own
+* reference source: vc moves, its DC point does not. Each channel: supply through 1 Ohm, reference
+* through 1 kOhm, trim code 16 (t4 high) through 1 kOhm, the photodiode 50 fF and 10 TOhm (its
+* current source, noiseless here, is left out: no shot noise).
+* The operating point is the end of a 6 us transient (optran). Integrating mode has no DC path through
+* Cf, so the bench holds out 0.2 V above pd: a start pulse first clears the latch, then a bench switch
+* releases out mid-ramp, and a 1e15 H path stands for the DC point, open at every analysis frequency.
+* No figure is printed unless hold is low, 0.3 V < out < 0.7 V, vc is within 10 % of vrefin/3 and pd
+* within 20 mV of vc.
 .include spice/core.spice
 .include spice/channel.spice
 .param kret = 1.6
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-Vrin vrin 0 {vrefin}
-Rrini vrin rini 1k
-Rrinr vrin rinr 1k
-Rrink vrin rink 1k
 Rt0 tlo 0 1k
 Rt4 thi vdd 1k
-Vstlo stlo 0 0
-Rstlo stlo stlo_p 1k
-Vsthi sthi 0 {vdd}
-Rsthi sthi sthi_p 1k
-* -- integrating channel: start low, latch reset (nodeset), out held mid-ramp by the bench-only path
+
+* INTEGRATING CHANNEL, ALSO THE K CHANNEL
+Vrini vrini 0 {vrefin} AC 1
+Rrini vrini rini 1k
 Cpdi pdi 0 50f
 Rpdi pdi 0 10T
-Xi vdd 0 rini pdi stlo_p tlo tlo tlo tlo thi holdi channel
+Xi vdd 0 rini pdi sti tlo tlo tlo tlo thi holdi channel
 Chi holdi 0 5f
+* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, so start falls at ~0.35 us
+Cki sk 0 0.5n
+Rki sk 0 1k noisy=0
+Rsti sk sti 1k
+* out held 0.2 V above pd until ~1.3 us, after the switch has opened, then released
+.model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15
+Sbi xi.xcore.out nbi sk 0 swkick
 Lbi xi.xcore.out nbi 1e15
 Vbi nbi pdi 0.2
-* bench-only: the comparator's trip held low through 1 kOhm, so that no glitch of it in the transient
-* that finds the operating point sets the latch (out sits 0.2 V below vref, where trip is low anyway)
+* trip held low through 1 kOhm, so that no glitch of it in the transient sets the latch
 Rtci xi.trip 0 1k
-* -- reset channel: start high (the switch closed); the retained-charge output
+
+* RESET CHANNEL
+Vrin vrin 0 {vrefin}
+Rrinr vrin rinr 1k
+Vsthi sthi 0 {vdd}
+Rsthi sthi sthi_p 1k
 Cpdr pdr 0 50f
 Rpdr pdr 0 10T
 Xr vdd 0 rinr pdr sthi_p tlo tlo tlo tlo thi holdr channel
 Chr holdr 0 5f
 Bret ret 0 V = v(xr.xcore.out) - kret * v(pdr)
-* -- k = 1 + Cp/Cf: out over pd in integrating mode, vc driven by the bench through 1 uF at 10 kHz
-Cpdk pdk 0 50f
-Rpdk pdk 0 10T
-Xk vdd 0 rink pdk stlo_p tlo tlo tlo tlo thi holdk channel
-Chk holdk 0 5f
-Lbk xk.xcore.out nbk 1e15
-Vbk nbk pdk 0.2
-Rtck xk.trip 0 1k
-Vkac kac 0 0 AC 1
-Ckac kac xk.vc 1u
-* -- comparator at its decision point, from its own bias: inm at 0.704 V, inp at the balance
-* (its OTA output, ibon, is left unloaded: the NMOS sink sits in triode at 0 V and sets nothing)
+
+* COMPARATOR AT ITS DECISION POINT
 Xbn vdd 0 ibon ibcn bias
 Xcn vdd 0 ibcn cinp cinm ctrip comparator
 Ctrip ctrip 0 3f
 Vcinm cinm 0 0.704 AC 1
 Vcinp cinp 0 0.704
-* the latches start from hold = 0 and the operating point is the end of a 6 us transient from there
-* (optran, no gmin stepping, which would leave the bistable latch to chance); the integrating outs start
-* mid-ramp
-.ic v(xi.xcore.xrst.q)=0 v(xi.xcore.xrst.qb)={vdd} v(xk.xcore.xrst.q)=0 v(xk.xcore.xrst.qb)={vdd}
-+ v(xi.xcore.out)=0.5 v(pdi)=0.3 v(xk.xcore.out)=0.5 v(pdk)=0.3
+
+* COMPARATOR DELAY: 40 NA RAMPS OUT AT 0.4 V/US THROUGH VREF, CODE 16, START FALLS AT 0.3 US
+Rrind vrin rind 1k
+Vstd std 0 PWL(0 {vdd} 0.3u {vdd} 0.301u 0)
+Rstd std stdp 1k
+Ipdd pdd 0 40n
+Cpdd pdd 0 50f
+Rpdd pdd 0 10T
+Xd vdd 0 rind pdd stdp tlo tlo tlo tlo thi holdd channel
+Chd holdd 0 5f
+
+.ic v(sk)={vdd}
 .control
 optran 0 0 0 10n 6u 0
+tran 1n 1.5u
+let vh = v(vdd)[length(v(vdd))-1] / 2
+let dd = v(xd.xcore.out) - v(xd.vref)
+meas tran tcx when dd=0 rise=1 from=0.35u
+meas tran ttx when v(xd.trip)=vh rise=1 from=0.35u
+let td = ttx - tcx
+if (td lt 0.5e-9) or (td gt 100e-9)
+  echo "noise: comparator delay out of 0.5-100 ns; no figure"
+  quit 1
+end
+let fband = 1 / (4 * td)
+set fb = $&fband
+let tdn = td * 1e9
+echo "cmp_delay_ns = $&tdn"
 op
-let latch = (v(holdi) lt 0.1) * (v(holdk) lt 0.1) * (v(holdr) lt 0.1)
+let vd = v(vdd)
+let latch = (v(holdi) lt 0.1*vd) * (v(holdr) lt 0.1*vd)
 if latch = 0
   echo "noise: a latch is set at the operating point; no figure"
   quit 1
@@ -86,32 +102,33 @@ if guard = 0
   echo "noise: the integrating operating point has out outside 0.3-0.7 V; no figure"
   quit 1
 end
-echo "integrating out at $&vout V"
+let vcn = v(xi.vc)
+let vcexp = v(vrini) / 3
+let guard = (abs(vcn - vcexp) lt 0.1*vcexp) * (abs(v(pdi) - vcn) lt 0.02)
+if guard = 0
+  echo "noise: the k channel is off its operating point (vc $&vcn V, pd $&v(pdi) V); no figure"
+  quit 1
+end
+echo "integrating out at $&vout V, vc at $&vcn V"
 let o1d1 = v(xcn.o1) - v(xcn.d1)
 echo "comparator first stage: o1 - d1 is $&o1d1 V at inp = inm"
-* k = 1 + Cp/Cf from the integrating channel's response to vc, as out over pd
-ac lin 1 10k 10k
-let kmeas = abs(v(xk.xcore.out) / v(pdk))
-let kvc = abs(v(xk.xcore.out) / v(xk.vc))
-let pdvc = abs(v(pdk) / v(xk.vc))
-echo "k from vc $&kvc; pd follows vc by $&pdvc"
+ac lin 1 1k 1k
+let kmeas = abs(v(xi.xcore.out) / v(pdi))
+let pdvc = abs(v(pdi) / v(xi.vc))
+echo "pd follows vc by $&pdvc"
 set kval = $&kmeas
-* the first stage's low-frequency gain (for the record)
 ac lin 1 13.5 13.5
 let gcmp = abs(v(xcn.o1))
 set gval = $&gcmp
-* integrating term
-noise v(xi.xcore.out, xi.vref) Vkac dec 10 13.5 10g
+noise v(xi.xcore.out, xi.vref) Vrini dec 10 13.5 10g
 let vn_int = onoise_total * 1e3
 set vint = $&vn_int
-* comparator term
-noise v(xcn.o1) Vcinm dec 10 13.5 20.8meg
+noise v(xcn.o1) Vcinm dec 10 13.5 $fb
 let vn_cmp = inoise_total * 1e3
 set vcmp = $&vn_cmp
-* reset term, with the measured k
 alterparam kret = $kval
 reset
-noise v(ret) Vkac dec 10 13.5 10g
+noise v(ret) Vrini dec 10 13.5 10g
 let vn_rst = onoise_total * 1e3
 let vn = sqrt($vint^2 + $vcmp^2 + vn_rst^2)
 echo "k_ret = $kval"

@@ -6,11 +6,12 @@ pm_int: integrator phase margin while integrating (switch open, hold = 0, start 
 * state; the comparator's input at out with inm at vref (its trip drives 4 fF, a latch input and
 * wire); the core's wire load estimates; 5 fF of logic input on hold. Bias block and dac (code 16,
 * vrefin through 1 kOhm, trim pins from the rails through 1 kOhm) are the real ones.
-* Latch: its inputs are driven from the bench, start = 0 and trip = 0 through 1 kOhm, and it starts
-* from a defined state (q = 0): the operating point is the end of a 6 us transient from that state
-* (ngspice optran, no gmin or source stepping, which would leave the bistable latch to chance).
-* Bench-only DC path: 1e9 H in series with 0.2 V across Cf (out = pd + 0.2 V, mid-ramp, also the
-* transient's initial state); open at the analysis frequencies (>= 1 kHz, against Cf's 1.6 GOhm).
+* Latch: trip is held low through 1 kOhm, and a start pulse clears it: a bench capacitor charged to
+* vdd decays through 1 kOhm into start, which falls at ~0.35 us. The operating point is the end of a
+* 6 us transient (ngspice optran, no gmin or source stepping, which would leave the bistable latch to
+* chance). Bench-only DC path: a switch holds out 0.2 V above pd (mid-ramp) until ~1.3 us, after the
+* reset has opened, and 1e9 H in series with 0.2 V across Cf stands for that DC point; it is open at
+* the analysis frequencies (>= 1 kHz, against Cf's 1.6 GOhm).
 * Figure: pm_deg, printed only when 0.3 V < v(out) < 0.7 V, hold and start are low, pd sits at vc
 * and no current flows in the DC path (design review R2); otherwise no figure.
 Vsup vdd 0 {vdd}
@@ -23,8 +24,9 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vdd 1k
 Xdac vdd 0 vrefin t0 t1 t2 t3 t4 vc vref dac
-Vst sts 0 0
-Rst sts start 1k
+Cks sk 0 0.5n
+Rks sk 0 1k
+Rst sk start 1k
 Rtr trip 0 1k
 * integrator, loop broken at the ota output
 Xota vdd 0 ib_ota vc pd oa ota
@@ -39,6 +41,8 @@ Ipd pd 0 0
 Cpd pd 0 50f
 Rpd pd 0 10T
 * bench-only DC path across Cf (noiseless inductor)
+.model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15
+Sbp out nbp sk 0 swkick
 Lbp out nbp 1e9
 Vbp nbp pd 0.2
 * wire load estimates (as in the core) and the logic input on hold
@@ -46,7 +50,7 @@ Cw_out out 0 8f
 Cw_pd pd 0 1.5f
 Cw_hold hold 0 2f
 Chold hold 0 5f
-.ic v(xrst.q)=0 v(xrst.qb)={vdd} v(out)=0.5 v(pd)=0.3
+.ic v(sk)={vdd}
 .control
 optran 0 0 0 10n 6u 0
 op

@@ -1,13 +1,15 @@
 """tripq: the trip charge after one production trim at 27 C, at this point's temperature and supply.
 
-Stimulus: the trim (phologq/trim.py) at 27 C and 1.2 V through the trim pins, T read from `done` at
-80.8 MHz; then 4 nA into pd at this point's own conditions (the header's temperature and supply),
-F_pri = 9.51 MHz, and Q = I x T with T from reset release (start's fall at the pin) to `hold`.
-The same at the untrimmed mid code 16. trip must stay low until 0.9 of T (design review R1).
-Load: as in the channel bench (the logic's inputs, the photodiode of 50 fF and 10 TOhm).
+Stimulus: the trim (phologq/trim.py) at 27 C and 1.2 V through the trim pins on the analog macro, T
+read from `hold` and put on the 80.8 MHz grid by the code rule exactly as `done` would show it; then
+4 nA into pd at this point's own conditions (the header's temperature and supply), and Q = I x T with
+T from reset release (start's fall at the pin) to `hold`. The same at the untrimmed mid code 16.
+Every conversion is the same deck but for the trim pins' sources, so under mismatch they all see one
+die. trip must stay low until 0.9 of T (design review R1).
+Load: the logic's inputs (start 10 fF, hold 5 fF), the photodiode of 50 fF and 10 TOhm.
 
-Figures: q_fc (trimmed), q_raw_fc (code 16), trim_code (design review R5: its distance from both ends
-of the range is in tripq.log). Details go to tripq.log in the run folder.
+Figures: q_fc (trimmed), q_raw_fc (code 16), trim_code, trim_margin (the chosen code's distance from
+the nearer end of the range, design review R5). Details go to tripq.log in the run folder.
 """
 import os
 import sys
@@ -29,8 +31,8 @@ def main():
             logf.write(text + "\n")
             logf.flush()
 
-        result = conversion.trim_through_pins(folder, header, netlist, log)
-        kw = dict(vdd=vdd, i_pd=I_MEAS, watch_trip=True)
+        result = conversion.trim_through_pins(folder, header, netlist, log, logic=False)
+        kw = dict(vdd=vdd, i_pd=I_MEAS, watch_trip=True, logic=False)
         trimmed, raw = conversion.run_many(
             [(folder, "q_trimmed", header, netlist), (folder, "q_raw", header, netlist)],
             kwargs=[dict(kw, code=result.code), dict(kw, code=trim.MID_CODE)])
@@ -43,6 +45,7 @@ def main():
     print(f"q_fc = {q * 1e15:.4f}")
     print(f"q_raw_fc = {q_raw * 1e15:.4f}")
     print(f"trim_code = {result.code}")
+    print(f"trim_margin = {min(result.code, 31 - result.code)}")
     if result.at_end:
         print(f"note: the trim target lies beyond the {result.at_end} end of the trim range")
     return 0

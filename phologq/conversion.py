@@ -27,6 +27,9 @@ VVP = "phologq_logic.vvp"      # the quantizer compiled for ivlng, in each run f
 # breakpoints) crossed the trip in 10 ns steps and stopped with 'timestep too small' (ff_hot at
 # 0 C 1.32 V and 70 C 1.08 V); the 80.8 MHz trim conversions cost the same at 2 ns (94 s and 95 s).
 TSTEP = 2e-9
+# s, the largest time step of a conversion without the logic: within 0.004 % of a 2 ns reference on
+# the trip time at every corner, where 10 ns was 0.09 % off at ss_cold (make stepcheck)
+ANALOG_TSTEP = 5e-9
 TIMEOUT = 1800                 # s, a guard against a hung co-simulation; a run that hits it fails
 
 
@@ -47,7 +50,7 @@ class Conversion:
 
 
 def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, conditions=None,
-         t_max=None, watch_trip=False):
+         t_max=None, watch_trip=False, logic=True, tstep=None):
     """The text of one conversion deck.
 
     i_pd: photocurrent (A); code: trim code 0..31 on t4..t0; restart_at: time after t0 of a second start
@@ -55,7 +58,9 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
     (the trim runs at 27 C and 1.2 V whatever the corner); t_max: stop time after t0; vdd: the supply
     of this run in volts, for the logic thresholds (it must equal the deck's {vdd}: the run checks it);
     watch_trip: also print trip_early, the highest v(trip) from reset release to 0.9 of the trip time
-    (design review R1: trip must stay low until then).
+    (design review R1: trip must stay low until then); logic: the quantizer in the loop through
+    d_cosim, or the analog macro alone (no clock; the run stops at hold and run() puts the trip on the
+    clock grid through the code rule); tstep: the largest time step (TSTEP or ANALOG_TSTEP).
     """
     tp = 1.0 / f_clk
     k0 = int(round(T_LEAD / tp)) + 2
@@ -90,16 +95,22 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
         "* trim pins from the rails through 1 kOhm",
     ]
     for b, v in enumerate(bits):
-        lines.append(f"Rt{b} t{b} {'vdd' if v else '0'} 1k")
+        lines += [f"Vt{b} ts{b} 0 {'{vdd}' if v else '0'}", f"Rt{b} ts{b} t{b} 1k"]
     lines += [
         "* photodiode: current pulled out of pd, 50 fF junction, 10 TOhm shunt (design review R3)",
         f"Ipd pd 0 {i_pd:.6g}",
         "Cpd pd 0 50f",
         "Rpd pd 0 10T",
-        "* clk and start through 1 kOhm with 1 ns edges; 10 fF each for the logic's input and wire",
-        f"Vclk clks 0 PULSE(0 {{vdd}} 0 1n 1n {tp / 2 - 1e-9:.12g} {tp:.12g})",
-        "Rclk clks clk 1k",
-        "Cclk clk 0 10f",
+    ]
+    if logic:
+        lines += [
+            "* clk through 1 kOhm with 1 ns edges, 10 fF for the logic's input and wire",
+            f"Vclk clks 0 PULSE(0 {{vdd}} 0 1n 1n {tp / 2 - 1e-9:.12g} {tp:.12g})",
+            "Rclk clks clk 1k",
+            "Cclk clk 0 10f",
+        ]
+    lines += [
+        "* start through 1 kOhm with 1 ns edges, 10 fF for the logic's input and wire",
         f"Vst sts 0 PWL({pwl})",
         "Rst sts start 1k",
         "Cst start 0 10f",
@@ -107,43 +118,51 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
         "Xch vdd 0 vrefin pd start t0 t1 t2 t3 t4 hold channel",
         "Chold hold 0 5f",
     ]
-    lines += cosim.cosim_lines(vdd, "clk", "start", "hold", "done", [f"d{i}" for i in range(7, -1, -1)],
-                               vvp=VVP)
+    if tstep is None:
+        tstep = TSTEP if logic else ANALOG_TSTEP
+    watch = " v(xch.trip)" if watch_trip else ""
     lines += [
-        "* ngspice tightens trtol to 1 for XSPICE devices; ngspice's default 7 keeps the analog",
-        "* accuracy (0.05 % on the trip time at 4 nA, against trtol 1) at 60 % of the time points.",
         "* rshunt: 1e15 Ohm from every node to ground (0.3 fA at pd, 1e-4 of the 3.4 pA low end), without",
         "* which the transient stopped with 'timestep too small' where start falls once the OTA's output",
         "* carries its MIM load",
-        ".option xtrtol=7 rshunt=1e15",
-        ".control",
-        "save v(done) v(hold) v(vdd) " + " ".join(f"v(d{i})" for i in range(8))
-        + (" v(xch.trip)" if watch_trip else ""),
-        f"stop when v(done) > {0.9 * vdd:.6g}",
-        f"tran {TSTEP:.3g} {t_stop:.12g}",
+        ".option rshunt=1e15",
+    ]
+    if logic:
+        lines += cosim.cosim_lines(vdd, "clk", "start", "hold", "done",
+                                   [f"d{i}" for i in range(7, -1, -1)], vvp=VVP)
+        lines += [
+            "* ngspice tightens trtol to 1 for XSPICE devices; ngspice's default 7 keeps the analog",
+            "* accuracy (0.05 % on the trip time at 4 nA, against trtol 1) at 60 % of the time points.",
+            ".option xtrtol=7",
+            ".control",
+            "save v(done) v(hold) v(vdd) " + " ".join(f"v(d{i})" for i in range(8)) + watch,
+            f"stop when v(done) > {0.9 * vdd:.6g}",
+        ]
+    else:
+        lines += [".control", "save v(hold) v(vdd)" + watch, f"stop when v(hold) > {0.9 * vdd:.6g}"]
+    lines += [
+        f"tran {tstep:.3g} {t_stop:.12g}",
         f"let vh = {vdd / 2:.6g}",
         "let vdd_end = v(vdd)[length(v(vdd))-1]",
         f"meas tran t_hold when v(hold)={vdd / 2:.6g} rise=1 from={t0:.12g}",
-        f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1 from={t0:.12g}",
-        "let code = 0",
     ]
+    if logic:
+        lines += [f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1 from={t0:.12g}", "let code = 0"]
     if watch_trip:
         t_release = t0 + launch + 0.5e-9
         lines += [f"let tw = {t_release:.12g} + 0.9 * (t_hold - {t_release:.12g})",
                   f"meas tran trip_early max v(xch.trip) from={t_release:.12g} to=$&tw",
                   'echo "trip_early = $&trip_early"']
-    for i in range(8):
-        lines.append(f"let code = code + {1 << i} * (v(d{i})[length(v(d{i}))-1] gt vh)")
+    if logic:
+        lines += [f"let code = code + {1 << i} * (v(d{i})[length(v(d{i}))-1] gt vh)" for i in range(8)]
     lines += [
         f'echo "t0 = {t0:.12g}"',
         f'echo "t_start = {t0 + launch + 0.5e-9:.12g}"',
         'echo "t_hold = $&t_hold"',
-        'echo "t_done = $&t_done"',
-        'echo "code = $&code"',
-        'echo "vdd_seen = $&vdd_end"',
-        ".endc",
-        ".end",
     ]
+    if logic:
+        lines += ['echo "t_done = $&t_done"', 'echo "code = $&code"']
+    lines += ['echo "vdd_seen = $&vdd_end"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -157,18 +176,26 @@ def prepare(folder):
 
 
 def run(folder, name, header, netlist, **kw):
-    """Run one conversion; raises spice.SimError unless hold and done both rose and a code was read."""
-    if not (Path(folder) / VVP).is_file():
+    """Run one conversion; raises spice.SimError unless hold and done both rose and a code was read.
+
+    Without the logic (logic=False) done and the code come from the code rule at the trip time, on
+    the grid of f_clk, exactly as the quantizer would write them.
+    """
+    logic = kw.get("logic", True)
+    if logic and not (Path(folder) / VVP).is_file():
         raise spice.SimError(f"no compiled logic {VVP} in {folder}: call prepare() first")
     text = deck(header, netlist, **kw)
-    names = ["t0", "t_start", "t_hold", "t_done", "code", "vdd_seen"]
+    names = ["t0", "t_start", "t_hold", "vdd_seen"] + (["t_done", "code"] if logic else [])
     if kw.get("watch_trip"):
         names.append("trip_early")
     fig = spice.run(text, folder, name, names, timeout=TIMEOUT)
-    try:
-        cosim.check_log(Path(folder, f"{name}.log").read_text())
-    except cosim.CosimError as exc:
-        raise spice.SimError(f"{name}: {exc}") from None
+    if logic:
+        try:
+            cosim.check_log(Path(folder, f"{name}.log").read_text())
+        except cosim.CosimError as exc:
+            raise spice.SimError(f"{name}: {exc}") from None
+    else:
+        fig.update(on_grid(fig["t_hold"], fig["t0"], 1.0 / kw.get("f_clk", F_PRI)))
     if kw.get("watch_trip") and fig["trip_early"] > kw["vdd"] / 2:
         raise spice.SimError(f"{name}: trip rose to {fig['trip_early']:.3f} V before 0.9 of the trip "
                              "time (design review R1)")
@@ -179,6 +206,15 @@ def run(folder, name, header, netlist, **kw):
         raise spice.SimError(f"{name}: the macro saw {fig['vdd_seen']} V, not the {vdd} V asked for")
     return Conversion(fig["t0"], fig["t_start"], fig["t_hold"], fig["t_done"], int(fig["code"]),
                       fig["vdd_seen"], temp)
+
+
+def on_grid(t_hold, t0, tp):
+    """done's time and the code for a trip at t_hold, by the code rule (phologq/coderule.py)."""
+    from phologq import coderule
+    t = t_hold - t0
+    if not t > 0:
+        raise spice.SimError(f"hold rose at {t_hold!r} s, not after the exposure began at {t0!r} s")
+    return {"t_done": t0 + coderule.done_time(t, tp), "code": coderule.code_of_time(t, tp)}
 
 
 def _temperature(log):
@@ -200,20 +236,24 @@ def run_many(jobs, workers=2, kwargs=None):
         return [f.result() for f in futures]
 
 
-def trim_through_pins(folder, header, netlist, log=print):
+def trim_through_pins(folder, header, netlist, log=print, logic=True):
     """The production trim (phologq/trim.py) on this corner's transistors, at 27 C and 1.2 V.
 
     Each measurement is a whole conversion at 4 nA with the logic clocked at 80.8 MHz; T comes from
-    the time `done` rose, less the synchronizer's latency. Returns the TrimResult.
+    the time `done` rose, less the synchronizer's latency. Without the logic (logic=False) the macro
+    alone converts and done's time comes from hold through the code rule on the same 80.8 MHz grid.
+    Every conversion is the same deck but for the trim pins' sources, so under mismatch every one is
+    the same die. Returns the TrimResult.
     """
     from phologq import coderule, trim
 
     tp = 1.0 / trim.F_TRIM
-    prepare(folder)
+    if logic:
+        prepare(folder)
 
     def one(code):
         conv = run(folder, f"trim_code{code:02d}", header, netlist, vdd=1.2, i_pd=trim.I_TRIM,
-                   code=code, f_clk=trim.F_TRIM, conditions=(27, 1.2))
+                   code=code, f_clk=trim.F_TRIM, conditions=(27, 1.2), logic=logic)
         if abs(conv.temp - 27) > 1e-6:
             raise spice.SimError(f"trim run at code {code} ran at {conv.temp} C, not 27 C")
         if conv.t_done is None:

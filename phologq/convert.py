@@ -28,13 +28,30 @@ def parse_current(text):
 
 def tt_header():
     """The models of the typical corner, at 1.2 V and 27 C, with the 0.9 V reference."""
+    return corner_header("tt")
+
+
+def corner_header(name, temp=None, vdd=None):
+    """The models of one corner of the locked limits, at its own supply and temperature unless given,
+    with signoff's simulator options."""
+    import tomllib
     from phologq.spice import kit_root
+    with open(conversion.ROOT / "signoff" / "phologq.limits.toml", "rb") as f:
+        corners = {c["name"]: c for c in tomllib.load(f)["corner"]}
+    if name not in corners:
+        raise ValueError(f"no corner {name!r} in the locked limits")
+    c = corners[name]
+    mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[c["process"]]
+    res, cap, hbt = (c.get(k, "typ") for k in ("res", "cap", "hbt"))
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[c["process"]]
     models = kit_root() / "libs.tech" / "ngspice" / "models"
-    libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-            ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
-    lines = ["* typical corner"] + [f".lib {models / f} {s}" for f, s in libs]
-    lines += [".temp 27", ".param vdd=1.2", ".param vrefin=0.9",
-              "* the simulator options of signoff's configuration, where their reasons are",
+    libs = [("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos), ("cornerRES.lib", f"res_{res}"),
+            ("cornerCAP.lib", f"cap_{cap}"), ("cornerHBT.lib", f"hbt_{hbt}"), ("cornerDIO.lib", dio)]
+    lines = [f"* {name} corner"] + [f".lib {models / f} {s}" for f, s in libs]
+    lines += [f".temp {c['temp'] if temp is None else temp}",
+              f".param vdd={c['vdd'] if vdd is None else vdd}"]
+    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    lines += ["* the simulator options of signoff's configuration, where their reasons are",
               f".option {sim_options()}"]
     return "\n".join(lines) + "\n"
 

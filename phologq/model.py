@@ -222,32 +222,35 @@ def _levels(root):
 
 
 def deck_integ(header, netlist, code, root):
-    """Integrating channel: k = 1 + Cp/Cf (out over vc), Zt = out/I_pd at 1 kHz (Cf), the OTA's open-loop
-    unity-gain frequency, and the integrating noise at the comparator input. The bench-only DC path
-    (1e15 H and 0.2 V from pd to out) is open at every analysis frequency."""
+    """Integrating channel: k = 1 + Cp/Cf (out over pd with vc moving), Zt = out/I_pd at 1 kHz (Cf), the
+    OTA's open-loop unity-gain frequency, and the integrating noise at the comparator input. A start
+    pulse clears the latches, a bench switch leaves out 0.2 V above pd once the reset has opened, and
+    a 1e15 H path stands for that DC point; it is open at every analysis frequency."""
     lines = [f"* model block run: integrating channel at trim code {code}", header.rstrip(),
              netlist.rstrip()] + _levels(root) + _bench_common(code) + [
-        "Vstlo stlo 0 0", "Rst stlo st 1k",
+        "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, start falls at ~0.35 us",
+        "Cks sk 0 0.5n", "Rks sk 0 1k noisy=0", "Rst sk st 1k",
+        ".model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15",
         "* channel z: AC current out of pd (the photocurrent's small signal); its noise run too",
         "Rrz vrin rinz 1k", "Xz vdd 0 rinz pdz st t0 t1 t2 t3 t4 holdz channel", "Chz holdz 0 5f",
         "Cpdz pdz 0 50f", "Rpdz pdz 0 10T", "Iacz pdz 0 0 AC 1",
-        "Lbz xz.xcore.out nbz 1e15", "Vbz nbz pdz 0.2", "Rtcz xz.trip 0 1k",
-        "* channel k: vc driven through 1 uF at 10 kHz: out/vc = 1 + Cp/Cf",
-        "* (each instance on its own supply: an AC excitation of one must not reach another)"] + \
-        _bench_common(code, "k") + [
-        "Rrk vrin rink 1k", "Xk vddk 0 rink pdk st t0k t1k t2k t3k t4k holdk channel", "Chk holdk 0 5f",
+        "Sbz xz.xcore.out nbz sk 0 swkick", "Lbz xz.xcore.out nbz 1e15", "Vbz nbz pdz 0.2",
+        "Rtcz xz.trip 0 1k",
+        "* channel k: AC in series with its own reference, so vc moves and its DC point does not:",
+        "* out/pd = 1 + Cp/Cf (each instance on its own supply: an AC excitation of one must not",
+        "* reach another)"] + _bench_common(code, "k") + [
+        "Vrink vrink 0 {vrefin} AC 1", "Rrk vrink rink 1k",
+        "Xk vddk 0 rink pdk st t0k t1k t2k t3k t4k holdk channel", "Chk holdk 0 5f",
         "Cpdk pdk 0 50f", "Rpdk pdk 0 10T",
-        "Lbk xk.xcore.out nbk 1e15", "Vbk nbk pdk 0.2", "Rtck xk.trip 0 1k",
-        "Vkac kac 0 0 AC 1", "Ckac kac xk.vc 1u",
+        "Sbk xk.xcore.out nbk sk 0 swkick", "Lbk xk.xcore.out nbk 1e15", "Vbk nbk pdk 0.2",
+        "Rtck xk.trip 0 1k",
         "* the OTA from its own bias in unity feedback, out 0.2 V above inn (mid-ramp), a test",
         "* source in the loop: its open-loop gain is -v(outo)/v(inno), inn being a gate; load: Cf in",
         "* series with the summing node (~45 fF), the comparator's input and out's wire (~15 fF)",
         "Vsupo vsupo 0 {vdd}", "Rsupo vsupo vddo 1",
         "Xbo vddo 0 ibo ibco bias", "Xo vddo 0 ibo inpo inno outo ota",
         "Vinpo inpo 0 {vrefin/3}", "Vto outo inno DC 0.2 AC 1", "Clo outo 0 60f",
-        ".ic v(xz.xcore.xrst.q)=0 v(xz.xcore.xrst.qb)={vdd} v(xk.xcore.xrst.q)=0 "
-        "v(xk.xcore.xrst.qb)={vdd}",
-        "+ v(xz.xcore.out)=0.5 v(pdz)=0.3 v(xk.xcore.out)=0.5 v(pdk)=0.3",
+        ".ic v(sk)={vdd}",
         ".control",
         "optran 0 0 0 10n 6u 0",
         "op",
@@ -256,13 +259,20 @@ def deck_integ(header, netlist, code, root):
         "  echo \"error: a latch is set, or the OTA is off its operating point\"",
         "  quit 1",
         "end",
+        "let vcexp = v(vrink) / 3",
+        "let kok = (abs(v(xk.vc) - vcexp) lt 0.1*vcexp) * (abs(v(pdk) - v(xk.vc)) lt 0.02)",
+        "let kok = kok * (v(xk.xcore.out) gt 0.3) * (v(xk.xcore.out) lt 0.7)",
+        "if kok = 0",
+        "  echo \"error: the k channel is off its operating point\"",
+        "  quit 1",
+        "end",
         "let outop = v(xz.xcore.out)",
         "echo \"out_op = $&outop\"",
         f"ac lin 1 {F_ZT:g} {F_ZT:g}",
         "let zt = abs(v(xz.xcore.out))",
         "echo \"zt_1k = $&zt\"",
-        "ac lin 1 10k 10k",
-        "let kk = abs(v(xk.xcore.out) / v(xk.vc))",
+        "ac lin 1 1k 1k",
+        "let kk = abs(v(xk.xcore.out) / v(pdk))",
         "echo \"k_noise_gain = $&kk\"",
         "ac dec 20 10 1g",
         "let gol = vdb(outo) - vdb(inno)",
@@ -270,7 +280,7 @@ def deck_integ(header, netlist, code, root):
         "meas ac a0 find gol at=10",
         "echo \"fu_ota = $&fu\"",
         "echo \"a0_ota_db = $&a0\"",
-        "noise v(xz.xcore.out, xz.vref) Vkac dec 10 13.5 10g",
+        "noise v(xz.xcore.out, xz.vref) Vrink dec 10 13.5 10g",
         "let vn = onoise_total",
         "echo \"vn_int_v = $&vn\"",
         ".endc", ".end"]
@@ -350,16 +360,19 @@ def deck_comparator(header, netlist, code, root):
 
 
 def deck_leak(header, netlist, code, root):
-    """The reset switch open (start low, latch cleared by nodeset), inn held at the dac's vc through a
-    0 V ammeter, out at the dac's vref (the end of the ramp): the switch's current into inn."""
+    """The reset switch open (start low after a start pulse has cleared the latch), inn held at the
+    dac's vc through a 0 V ammeter, out at the dac's vref (the end of the ramp): the switch's current
+    into inn."""
     lines = [f"* model block run: reset switch leakage at trim code {code}", header.rstrip(),
              netlist.rstrip()] + _bench_common(code) + [
         "Rrl vrin rinl 1k", "Xd vdd 0 rinl t0 t1 t2 t3 t4 vcl vrefl dac",
-        "Vstl stl 0 0", "Rstl stl st 1k", "Vtr trs 0 0", "Rtr trs tr 1k",
+        "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm",
+        "Cks sk 0 0.5n", "Rks sk 0 1k", "Rstl sk st 1k", "Vtr trs 0 0", "Rtr trs tr 1k",
         "Vam vcl innl 0",
         "Xr vdd 0 st tr innl vrefl vcl holdl resetsw", "Chl holdl 0 5f",
-        ".nodeset v(xr.q)=0 v(xr.qb)={vdd}",
+        ".ic v(sk)={vdd}",
         ".control",
+        "optran 0 0 0 10n 6u 0",
         "op",
         "let iam = i(Vam)",
         "let hl = v(holdl)",

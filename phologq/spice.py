@@ -13,10 +13,12 @@ from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# ngspice lines that void a run even when it exits 0
+# ngspice lines that void a run even when it exits 0; an initial condition on a node that is not
+# there (an inner node renamed by extraction) is only a warning to ngspice
 _FATAL = re.compile(
     r"^(error|fatal)|simulation\(s\) aborted|timestep too small|"
-    r"could not find|unknown subckt|measure .* failed|no such vector",
+    r"could not find|unknown subckt|measure .* failed|no such vector|"
+    r"ic on non-existent node|nodeset on non-existent node",
     re.IGNORECASE | re.MULTILINE)
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

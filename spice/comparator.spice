@@ -35,10 +35,6 @@ XM2 o1 inp tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.320p ad=2.320p ps=17.16u pd
 * by gm_p/gm_n < 1); wide for low |Vgs| so the pair keeps Vds at vref 0.763 V and 1.08 V
 XM3 d1 d1 vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
 XM4 o1 d1 vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
-* estimated wire loads (o1, d1 run between the pair and its load)
-C_o1 o1 vss 1f
-* wire load estimate
-C_d1 d1 vss 1f
 
 * --- stage 2: PMOS common source on o1, sink 1 uA ---
 * small (0.5/0.4 um) so o1 carries little gate capacitance: the first stage's gm over C at o1 sets
@@ -48,8 +44,6 @@ XM5 o2 o1 vdd vdd sg13_lv_pmos w=0.5u l=0.4u ng=1 as=0.145p ad=0.145p ps=1.58u p
 * sink: two unit fingers, 1 uA: twice the first cut's, so o2 charges through vdd/2 sooner (-3 ns at
 * ss, 1.08 V, 0 C)
 XMN2 o2 nb vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
-* wire load estimate
-C_o2 o2 vss 1f
 
 * --- stage 3: CMOS inverter on o2 (o2 swings rail to rail) ---
 * An NMOS common source with a PMOS current source mirrored from ib oscillated on a 1 mV/ms ramp at
@@ -59,8 +53,6 @@ C_o2 o2 vss 1f
 * stopped on a too-small time step at the trip
 XM6 o3 o2 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMP2 o3 o2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-* wire load estimate
-C_o3 o3 vss 1f
 
 * --- inverter to the rail: drives a NOR input of the reset latch ---
 XM7 trip o3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u

@@ -11,11 +11,18 @@
 * --- bias: the 1 uA reference ---
 * diode, one unit finger; l = 2 um for output resistance and matching of the copies below
 XM0 ib ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* low-pass on the mirror gates: the bias block's current noise would reach out through the tail
+* and the load; 4 x 52 kOhm rppd with 1.4 pF of cmim to vdd puts the corner near 0.55 MHz
+XRf1 ib nf1 vss rppd w=0.5u l=100u b=0
+XRf2 nf1 nf2 vss rppd w=0.5u l=100u b=0
+XRf3 nf2 nf3 vss rppd w=0.5u l=100u b=0
+XRf4 nf3 nbf vss rppd w=0.5u l=100u b=0
+XCf nbf vdd cap_cmim w=30u l=30u
 
 * --- stage 1: PMOS pair at the 0.3 V common mode ---
 * tail, four unit fingers: 4 uA; at ss, 1.08 V, 0 C the tail node sits ~0.93 V, so the tail keeps
 * >= 150 mV across it
-XM7 tail ib vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XM7 tail nbf vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 * input pair, thick-oxide PMOS: inn is the summing node, and a thin-oxide gate there leaks 6 pA
 * (tt) to 20 pA (ff, 70 C) of tunnelling current into it, more than the 3.4 pA at the low end
 * of the range; the thick oxide leaks nothing measurable. Bulk on the tail (own n-well) for the
@@ -40,7 +47,7 @@ C_x2 x2 vss 1f
 * for gain (second stage ~30 dB) without loading x1 with more than ~35 fF
 XM5 out x1 vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * source load, three unit fingers: 3 uA; Vds,sat ~ 0.17 V, so out reaches 0.85 V at 1.08 V
-XM6 out ib vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XM6 out nbf vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
 * --- Miller compensation ---
 * Cc: 20 x 20 um cmim = 0.60 pF; GBW = gm1/(2 pi Cc) ~ 12 MHz at tt. The in-band noise at out

@@ -35,10 +35,6 @@ XP3a p3 start vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XP3b offn q p3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN6 on offn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP6 on offn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* wire load estimate
-C_on on vss 1f
-* wire load estimate
-C_offn offn vss 1f
 
 * --- T-switch ---
 * gate next to inn: minimum thin-oxide NMOS (it carries the reset at vc = 0.3 V, Ron ~ 10 kOhm);
@@ -52,12 +48,5 @@ XT2p out offn mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 * mid to vc while open (gates driven the other way round); minimum size, it only holds mid
 XT3n vc offn mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XT3p vc on mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* wire load estimate
-C_mid mid vss 0.5f
-* wire load estimates on the latch's nets: q runs to NOR2, the switch drive and the hold inverter,
-* qb and qn to one gate each; a few um of Metal1 apiece, rounded up to 0.5 fF
-C_q q vss 0.5f
-C_qb qb vss 0.5f
-C_qn qn vss 0.5f
 
 .ends resetsw

@@ -41,8 +41,18 @@ def test_pm_int_prints_nothing_when_out_rails(tmp_path):
 
 
 def test_noise_prints_nothing_when_out_leaves_the_window(tmp_path):
-    # the integrating channel's out started at 1.0 V instead of mid-ramp: outside 0.3-0.7 V
-    log = run_deck(tmp_path, "noise.sp", lambda s: s.replace("v(xi.xcore.out)=0.5", "v(xi.xcore.out)=1.0"))
+    # the integrating channel's out released 0.6 V above pd instead of 0.2 V: outside 0.3-0.7 V
+    log = run_deck(tmp_path, "noise.sp", lambda s: s.replace("Vbi nbi pdi 0.2", "Vbi nbi pdi 0.6"))
     assert "Doing analysis at TEMP" in log
     assert not figures(log, "vn_mv")
     assert "outside 0.3-0.7 V" in log
+
+
+def test_noise_prints_nothing_when_the_k_channel_is_off_its_point(tmp_path):
+    # the failing case of the second review: the AC reaches vc through 1 uF, which the transient that
+    # finds the operating point cannot charge, so vc and pd sit near 0 V
+    log = run_deck(tmp_path, "noise.sp", lambda s: s.replace(
+        "Vrini vrini 0 {vrefin} AC 1", "Vrini vrini 0 {vrefin}\nVkac kac 0 0 AC 1\nCkac kac xi.vc 1u"))
+    assert "Doing analysis at TEMP" in log
+    assert not figures(log, "vn_mv")
+    assert "k channel is off its operating point" in log

@@ -22,8 +22,40 @@ def pwl_points(text):
 
 def test_trim_pins_follow_the_code_t4_msb():
     text = deck(code=0b10110)            # 22: t4 t2 t1 high
-    pins = dict(re.findall(r"^Rt(\d) t\d (\S+) 1k$", text, re.MULTILINE))
-    assert pins == {"0": "0", "1": "vdd", "2": "vdd", "3": "0", "4": "vdd"}
+    pins = dict(re.findall(r"^Vt(\d) ts\d 0 (\S+)$", text, re.MULTILINE))
+    assert pins == {"0": "0", "1": "{vdd}", "2": "{vdd}", "3": "0", "4": "{vdd}"}
+    assert len(re.findall(r"^Rt(\d) ts\1 t\1 1k$", text, re.MULTILINE)) == 5
+
+
+def test_trim_decks_differ_only_in_the_trim_sources():
+    # one die under mismatch: every conversion of a trim is the same netlist but for those sources
+    a, b = (deck(code=c, f_clk=80.835e6, logic=False).splitlines() for c in (8, 24))
+    differ = [(x, y) for x, y in zip(a, b) if x != y]
+    assert len(a) == len(b)
+    assert all(x.startswith(("* phologq conversion", "Vt")) for x, _ in differ)
+    assert sum(x.startswith("Vt") for x, _ in differ) == 1        # 8 and 24 differ in t4 alone
+
+
+def test_macro_alone_has_no_clock_nor_logic():
+    text = deck(logic=False)
+    assert "Vclk" not in text and "d_cosim" not in text and "xtrtol" not in text
+    assert "stop when v(hold) > 1.08" in text
+    assert f"tran {conversion.ANALOG_TSTEP:.3g} " in text
+
+
+@pytest.mark.parametrize("t, n", [(0.5e-6, 5), (1.05e-6, 10), (1.06e-6, 11), (10.0e-6, 96)])
+def test_trip_is_put_on_the_grid_as_done_would_show_it(t, n):
+    from phologq import coderule
+    tp = 1 / 9.51e6
+    t0 = 3e-6
+    got = conversion.on_grid(t0 + t, t0, tp)
+    assert got["code"] == coderule.code_of_time(t, tp)
+    assert got["t_done"] == pytest.approx(t0 + (n + coderule.DONE_LATENCY_EDGES) * tp)
+
+
+def test_a_trip_before_the_exposure_fails():
+    with pytest.raises(conversion.spice.SimError):
+        conversion.on_grid(2.9e-6, 3e-6, 1 / 9.51e6)
 
 
 def test_photocurrent_is_pulled_out_of_pd():

@@ -25,6 +25,7 @@ def test_garbled_figure_raises(raw):
     "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
     "Error: measure  t_done  (TRIG) : out of interval",
     "tran simulation(s) aborted",
+    "Warning : IC on non-existent node - xi.xcore.xrst.q, ignored",
 ])
 def test_ngspice_failures_are_caught(line):
     with pytest.raises(spice.SimError):
@@ -53,3 +54,19 @@ def test_a_failing_run_raises(tmp_path):
     deck = "bad\nV1 a 0 1\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimError):
         spice.run(deck, tmp_path, "bad", ["vb"])
+
+
+def test_an_initial_condition_on_a_missing_node_fails_the_run(tmp_path):
+    deck = """ic
+V1 a 0 1
+R1 a b 1k
+C1 b 0 1p
+.ic v(x1.q)=0.5
+.control
+tran 1n 10n
+echo "vb = $&v(b)[0]"
+.endc
+.end
+"""
+    with pytest.raises(spice.SimError, match="non-existent node"):
+        spice.run(deck, tmp_path, "ic", ["vb"])
