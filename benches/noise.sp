@@ -96,17 +96,17 @@ if latch = 0
   echo "noise: a latch is set at the operating point; no figure"
   quit 1
 end
-let vout = v(xi.xcore.out)
-let guard = (vout gt 0.3) * (vout lt 0.7)
-if guard = 0
-  echo "noise: the integrating operating point has out outside 0.3-0.7 V; no figure"
-  quit 1
-end
 let vcn = v(xi.vc)
 let vcexp = v(vrini) / 3
 let guard = (abs(vcn - vcexp) lt 0.1*vcexp) * (abs(v(pdi) - vcn) lt 0.02)
 if guard = 0
   echo "noise: the k channel is off its operating point (vc $&vcn V, pd $&v(pdi) V); no figure"
+  quit 1
+end
+let vout = v(xi.xcore.out)
+let guard = (vout gt 0.3) * (vout lt 0.7)
+if guard = 0
+  echo "noise: the integrating operating point has out outside 0.3-0.7 V; no figure"
   quit 1
 end
 echo "integrating out at $&vout V, vc at $&vcn V"

@@ -10,6 +10,7 @@ fall after edge K makes t0 = K tp the start of the exposure for the logic (the p
 analog reset opens about 1 ns later. The figures read back: the time `done` rose, the time `hold` rose
 (the analog trip), and the code on the d pins at the end of the run.
 """
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,6 +43,7 @@ class Conversion:
     code: int          # d[7:0] at the end of the run, or None without done
     vdd: float         # V, the supply the run saw
     temp: float        # C, the temperature ngspice reported
+    extra: dict = None  # the figures of the deck's added measures
 
     @property
     def t_trip(self):
@@ -50,7 +52,8 @@ class Conversion:
 
 
 def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, conditions=None,
-         t_max=None, watch_trip=False, logic=True, tstep=None):
+         t_max=None, watch_trip=False, logic=True, tstep=None, restart_width=None, i_restart=None,
+         stop_at_trip=True, measures=()):
     """The text of one conversion deck.
 
     i_pd: photocurrent (A); code: trim code 0..31 on t4..t0; restart_at: time after t0 of a second start
@@ -60,7 +63,11 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
     watch_trip: also print trip_early, the highest v(trip) from reset release to 0.9 of the trip time
     (design review R1: trip must stay low until then); logic: the quantizer in the loop through
     d_cosim, or the analog macro alone (no clock; the run stops at hold and run() puts the trip on the
-    clock grid through the code rule); tstep: the largest time step (TSTEP or ANALOG_TSTEP).
+    clock grid through the code rule); tstep: the largest time step (TSTEP or ANALOG_TSTEP);
+    restart_width: the second start's width in seconds (three periods when not given), launched from
+    the first clock edge at or after restart_at; i_restart: the photocurrent from the second start on;
+    stop_at_trip: end a run without the logic at hold (else at t_max); measures: control lines added
+    after the run's own measures (their figures are named to run() as `figures`).
     """
     tp = 1.0 / f_clk
     k0 = int(round(T_LEAD / tp)) + 2
@@ -72,10 +79,12 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
     t_stop = t0 + t_run
     start_pwl = [(0, "vdd"), (t0 + launch, "vdd"), (t0 + launch + 1e-9, "0")]
     if restart_at is not None:
-        kr = k0 + int(round(restart_at / tp))
+        kr = k0 + int(math.ceil(restart_at / tp - 1e-9))
+        width = 3 * tp if restart_width is None else restart_width
         start_pwl += [((kr * tp) + launch, "0"), ((kr * tp) + launch + 1e-9, "vdd"),
-                      ((kr + 3) * tp + launch, "vdd"), ((kr + 3) * tp + launch + 1e-9, "0")]
-        t0 = (kr + 3) * tp
+                      (kr * tp + width + launch, "vdd"), (kr * tp + width + launch + 1e-9, "0")]
+        t_restart = kr * tp + launch
+        t0 = kr * tp + width
     pwl = " ".join(f"{t:.12g} {{{v}}}" if v == "vdd" else f"{t:.12g} 0" for t, v in start_pwl)
     bits = [(code >> b) & 1 for b in range(5)]
     lines = [f"* phologq conversion: {i_pd:.4g} A, trim code {code}, clk {f_clk / 1e6:.4g} MHz",
@@ -98,7 +107,8 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
         lines += [f"Vt{b} ts{b} 0 {'{vdd}' if v else '0'}", f"Rt{b} ts{b} t{b} 1k"]
     lines += [
         "* photodiode: current pulled out of pd, 50 fF junction, 10 TOhm shunt (design review R3)",
-        f"Ipd pd 0 {i_pd:.6g}",
+        f"Ipd pd 0 {i_pd:.6g}" if i_restart is None else
+        f"Ipd pd 0 PWL(0 {i_pd:.6g} {t_restart:.12g} {i_pd:.6g} {t_restart + 1e-9:.12g} {i_restart:.6g})",
         "Cpd pd 0 50f",
         "Rpd pd 0 10T",
     ]
@@ -139,7 +149,9 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
             f"stop when v(done) > {0.9 * vdd:.6g}",
         ]
     else:
-        lines += [".control", "save v(hold) v(vdd)" + watch, f"stop when v(hold) > {0.9 * vdd:.6g}"]
+        lines += [".control", "save v(hold) v(vdd) v(xch.xcore.out) v(xch.vref)" + watch]
+        if restart_at is None and stop_at_trip:
+            lines.append(f"stop when v(hold) > {0.9 * vdd:.6g}")
     lines += [
         f"tran {tstep:.3g} {t_stop:.12g}",
         f"let vh = {vdd / 2:.6g}",
@@ -155,6 +167,7 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
                   'echo "trip_early = $&trip_early"']
     if logic:
         lines += [f"let code = code + {1 << i} * (v(d{i})[length(v(d{i}))-1] gt vh)" for i in range(8)]
+    lines += list(measures)
     lines += [
         f'echo "t0 = {t0:.12g}"',
         f'echo "t_start = {t0 + launch + 0.5e-9:.12g}"',
@@ -182,10 +195,11 @@ def run(folder, name, header, netlist, **kw):
     the grid of f_clk, exactly as the quantizer would write them.
     """
     logic = kw.get("logic", True)
+    extra = list(kw.pop("figures", ()))
     if logic and not (Path(folder) / VVP).is_file():
         raise spice.SimError(f"no compiled logic {VVP} in {folder}: call prepare() first")
     text = deck(header, netlist, **kw)
-    names = ["t0", "t_start", "t_hold", "vdd_seen"] + (["t_done", "code"] if logic else [])
+    names = ["t0", "t_start", "t_hold", "vdd_seen"] + (["t_done", "code"] if logic else []) + extra
     if kw.get("watch_trip"):
         names.append("trip_early")
     fig = spice.run(text, folder, name, names, timeout=TIMEOUT)
@@ -205,7 +219,7 @@ def run(folder, name, header, netlist, **kw):
     if abs(fig["vdd_seen"] - vdd) > 0.01 * vdd:
         raise spice.SimError(f"{name}: the macro saw {fig['vdd_seen']} V, not the {vdd} V asked for")
     return Conversion(fig["t0"], fig["t_start"], fig["t_hold"], fig["t_done"], int(fig["code"]),
-                      fig["vdd_seen"], temp)
+                      fig["vdd_seen"], temp, {name: fig[name] for name in extra})
 
 
 def on_grid(t_hold, t0, tp):
