@@ -63,6 +63,16 @@ bench: rtl layout
 records: rtl
 	$(PYTHON) -m phologq.records --transistors
 
+# each block's shortest bench once at the crossings that the three corners leave out; every
+# corner runs, and the target fails after them if any run failed
+CROSSINGS := x_ss_cold_typ x_ff_hot_low x_ss_passive_bcs x_ff_passive_wcs
+CROSSING_BENCHES := startup pm_rst pm_int compdelay startw
+crossings: rtl layout
+	@mkdir -p build/records; failed=0; for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$c --out build/crossings/$$c \
+	    > build/records/crossings_$$c.txt 2>&1 || failed=1; cat build/records/crossings_$$c.txt; done; \
+	exit $$failed
+
 # the largest time step of the macro-alone conversion against a 2 ns reference, at every corner
 stepcheck:
 	$(PYTHON) -m phologq.stepcheck

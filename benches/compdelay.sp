@@ -3,7 +3,8 @@ compdelay: comparator delay on the integrator's own 0.4 V/us ramp, at trim codes
 * at 1 us by start (1 kOhm, 1 ns edges). Two channels, one with the trim pins at code 0 (vref 0.642 V) and
 * one at code 31 (vref 0.763 V), the comparator's common-mode extremes (design review R6).
 * Load: the comparator drives the reset latch inside the core; hold drives 5 fF of logic input and wire.
-* Figure: delay_ns, the worse of the two, from v(out) = v(vref) to trip crossing vdd/2.
+* Figure: delay_ns, the worse of the two, from v(out) = v(vref) to trip crossing vdd/2. Also printed:
+* vref - vc at both codes, the string's trim range, before the release.
 .include spice/core.spice
 .include spice/channel.spice
 Vsup vsup 0 {vdd}
@@ -37,8 +38,15 @@ XB vdd 0 vrefinB pdB start tb0 tb1 tb2 tb3 tb4 holdB channel
 ChA holdA 0 5f
 ChB holdB 0 5f
 .control
-save v(xa.xcore.out) v(xa.vref) v(xa.trip) v(xb.xcore.out) v(xb.vref) v(xb.trip) v(vdd)
+save v(xa.xcore.out) v(xa.vref) v(xa.trip) v(xb.xcore.out) v(xb.vref) v(xb.trip) v(vdd) v(xa.vc)
 tran 1n 2.6u
+meas tran vca avg v(xa.vc) from=0.8u to=0.95u
+meas tran vra avg v(xa.vref) from=0.8u to=0.95u
+meas tran vrb avg v(xb.vref) from=0.8u to=0.95u
+let span0 = (vra - vca) * 1e3
+let span31 = (vrb - vca) * 1e3
+echo "vref_minus_vc_code0_mv = $&span0"
+echo "vref_minus_vc_code31_mv = $&span31"
 let vh = v(vdd)[length(v(vdd))-1] / 2
 let da = v(xa.xcore.out) - v(xa.vref)
 let db = v(xb.xcore.out) - v(xb.vref)

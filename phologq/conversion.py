@@ -12,6 +12,7 @@ analog reset opens about 1 ns later. The figures read back: the time `done` rose
 """
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -93,7 +94,7 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
         ctemp, cvdd = conditions
         lines += [f".temp {ctemp}", f".param vdd={cvdd}"]
     lines += [netlist.rstrip()]
-    lines += [f".include {ROOT / 'spice' / name}" for name in LEVELS]
+    lines += levels(netlist)
     lines += [
         "* supply through 1 Ohm, with the macro's own decoupling left to the chip",
         "Vsup vsup 0 {vdd}",
@@ -177,6 +178,14 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
         lines += ['echo "t_done = $&t_done"', 'echo "code = $&code"']
     lines += ['echo "vdd_seen = $&vdd_end"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def levels(netlist):
+    """.include lines for the levels above the leaf cells that the cells netlist does not define: a
+    drawn core comes in the netlist as its extraction."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE))
+    return [f".include {ROOT / 'spice' / name}" for name in LEVELS
+            if name.split(".")[0] not in {d.lower() for d in defined}]
 
 
 def prepare(folder):

@@ -203,7 +203,6 @@ S_FAST = 0.4e6        # V/s, 40 nA into 100 fF (the compdelay ramp)
 S_SLOW = 0.04e6       # V/s, 4 nA into 100 fF (the agreement figure's ramp)
 F_ZT = 1e3            # Hz, the transimpedance's frequency (Cf from 1 / (2 pi f |Zt|))
 T_LAUNCH = 1.5e-9     # s, start's fall at its pin after the clock edge (conversion deck)
-LEVELS = ("core.spice", "channel.spice")
 
 
 def _bench_common(code, sfx=""):
@@ -217,8 +216,9 @@ def _bench_common(code, sfx=""):
     return lines
 
 
-def _levels(root):
-    return [f".include {root / 'spice' / name}" for name in LEVELS]
+def _levels(netlist):
+    from phologq.conversion import levels
+    return levels(netlist)
 
 
 def deck_integ(header, netlist, code, root):
@@ -227,7 +227,7 @@ def deck_integ(header, netlist, code, root):
     pulse clears the latches, a bench switch leaves out 0.2 V above pd once the reset has opened, and
     a 1e15 H path stands for that DC point; it is open at every analysis frequency."""
     lines = [f"* model block run: integrating channel at trim code {code}", header.rstrip(),
-             netlist.rstrip()] + _levels(root) + _bench_common(code) + [
+             netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
         "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, start falls at ~0.35 us",
         "Cks sk 0 0.5n", "Rks sk 0 1k noisy=0", "Rst sk st 1k",
         ".model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15",
@@ -291,7 +291,7 @@ def deck_release(header, netlist, code, root):
     """The channel in reset, then released with no photocurrent (the 50 fF, 10 TOhm photodiode only):
     out's reset level, the level after release (charge injection), vc and vref at the trim code."""
     lines = [f"* model block run: reset and release at trim code {code}", header.rstrip(),
-             netlist.rstrip()] + _levels(root) + _bench_common(code) + [
+             netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
         "Rrin vrin vrefin 1k",
         "* start high (reset, latch cleared) until 0.6 us, then low; 1 kOhm, 1 ns edge, 10 fF",
         "Vst sts 0 PWL(0 {vdd} 0.6u {vdd} 0.601u 0)", "Rst sts start 1k", "Cst start 0 10f",

@@ -16,10 +16,4 @@ Xrst vdd vss start trip pd out vc hold resetsw
 * comparator: out on the non-inverting input, vref on the inverting one, so trip stays low while
 * out rises from vc (design review R1)
 Xcmp vdd vss ib_cmp out vref trip comparator
-* wire load estimates until the core is drawn: Cf's bottom plate to substrate (~8 % of the plate),
-* the summing node's short run, the trip line from the comparator to the latch
-Cw_out out vss 8f
-Cw_pd pd vss 1.5f
-Cw_trip trip vss 2f
-Cw_hold hold vss 2f
 .ends core

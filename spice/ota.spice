@@ -37,10 +37,6 @@ XM2 x2 inn tail tail sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u p
 * divided by gm1/gm3 ~ 2 at the input); gm3 ~ 23 uS keeps the mirror pole near 30 MHz
 XM3 x2 x2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 x1 x2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* wire load estimate
-C_x1 x1 vss 1f
-* wire load estimate
-C_x2 x2 vss 1f
 
 * --- stage 2: NMOS common source, PMOS source load ---
 * 3 uA; w = 3 um, l = 2 um: gm5 ~ 44 uS for the second pole well above the crossover, l = 2 um
@@ -64,7 +60,5 @@ XRz x1 cz vss rppd w=0.5u l=80u b=0
 * tt, 70 C). More CL lowers the output pole gm5/CL under the crossover: 14 um keeps the reset
 * phase margin >= 62 deg at ff, 70 C and the reset settled within 180 ns at ss, 1.08 V, 0 C
 XCL out vss cap_cmim w=14u l=14u
-* wire load estimate
-C_out out vss 2f
 
 .ends ota
