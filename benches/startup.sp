@@ -1,31 +1,44 @@
-startup: bias start-up after a 1 us and after a 1 ms supply ramp
-* Stimulus: two copies of the bias with its loads, each on its own supply that ramps from 0 to {vdd}
-* through 1 Ohm: copy A in 1 us, copy B in 1 ms. Load: ib_cmp feeds the real comparator (idle: inp at
-* 0.3 V, inm at 0.704 V, each through 1 kOhm; trip into 5 fF of latch input and wire); ib_ota feeds
-* the real ota, connected as in reset (out tied to inn, inp at 0.3 V through 1 kOhm, 100 fF on out).
-* A 0 V source in series with each output meters its current.
-* Start state: the multiplier's degenerate zero-current point. A weak-inversion beta multiplier
-* (loop gain K = 4 at small currents) can leave that point on the supply ramp's coupling alone, so a
-* bench that only ramps the supply passes with the start-up removed. Here a bench-only switch holds
-* each copy's NMOS gate line vbn at vss (every multiplier and output device off) until its supply ramp
-* ends (1 us, 1 ms) and then opens (1e15 Ohm). The start-up sees the whole ramp. Without it, leakage
-* alone lifts the multiplier in ~4-5 us at tt and ff and not within the run at ss, 0 C, so the row
-* fails at ss_cold; with it the bias settles within 2 us.
-* Figure: settle_us, the worst of the four (2 ramps x 2 outputs) times from the end of the supply
-* ramp to the last exit from +-2 % of the final current (the current at 1.02 ms, which must itself be
-* steady to 0.2 % over the last 5 us and between 0.3 and 3 uA, or nothing is printed).
+startup: bias start-up from the zero-current state with the supply up, and after a 1 us and a 10 ms supply ramp
+* Stimulus: four copies of the bias with its loads, each on its own supply that ramps from 0 to {vdd}
+* through 1 Ohm, in 1 us (copies A and C) or in 10 ms (copies B and D). In A and B a bench-only switch
+* holds vbn at vss (every multiplier and output device off) until 1 us after the ramp's end, then
+* opens (1e15 Ohm). C and D start on the ramp alone.
+* Load: ib_cmp feeds the real comparator (idle: inp at 0.3 V, inm at 0.704 V, each through 1 kOhm;
+* trip into 5 fF of latch input and wire); ib_ota feeds the real ota, connected as in reset (out tied
+* to inn, inp at 0.3 V through 1 kOhm, 100 fF on out). A 0 V source in series with each output meters
+* its current.
+* The hold is needed because a weak-inversion beta multiplier (loop gain K = 4 at small currents)
+* can leave its zero-current point on the ramp's coupling alone, so a bench that only ramps the supply
+* passes with the start-up removed. Held and without a start-up, the bias at ss, 1.08 V, 0 C starts
+* 44 us after the release, or not within the run.
+* Figures: settle_us, the worst of the eight times (four copies, two outputs) from the release (A, B)
+* or the ramp's end (C, D) to the last exit from +-2 % of the final current. startup_inject_ua, the
+* smaller of A's and B's peak current in the injecting device XMS1 over the 2 us after the release.
+* startup_idle_ua, the largest start-up current (XMS2 and XMS1) of the four copies at the end.
+* Nothing is printed unless the supply is up and both outputs of A and B sink under 2 % of their final
+* current just before the release, and every final current lies within 0.3-3 uA and is steady to
+* 0.2 % over the last 5 us.
+* The step is limited to 2 us: the step control takes ns steps through each start, and settle_us
+* lies within 10 ns of a run limited to 20 ns (tt, 70 C) and within 1 % of one limited to 0.1 us
+* (ss, 1.08 V, 0 C).
 VsupA vsupA 0 PWL(0 0 1u {vdd})
 RsupA vsupA vddA 1
-VsupB vsupB 0 PWL(0 0 1m {vdd})
+VsupB vsupB 0 PWL(0 0 10m {vdd})
 RsupB vsupB vddB 1
-* bench-only holds: closed (1 Ohm) while the control is high, open (1e15 Ohm) after the ramp's end
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-VhA hA 0 PWL(0 1 1u 1 1.001u 0)
-VhB hB 0 PWL(0 1 1m 1 1.001m 0)
-ShA xba.vbn 0 hA 0 swhold
-ShB xbb.vbn 0 hB 0 swhold
+VsupC vsupC 0 PWL(0 0 1u {vdd})
+RsupC vsupC vddC 1
+VsupD vsupD 0 PWL(0 0 10m {vdd})
+RsupD vsupD vddD 1
 Vvc vcs 0 0.3
 Vvr vrs 0 0.704
+
+* bench-only holds
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+VhA hA 0 PWL(0 1 2u 1 2.001u 0)
+VhB hB 0 PWL(0 1 10.001m 1 10.001001m 0)
+ShA xba.vbn 0 hA 0 swhold
+ShB xbb.vbn 0 hB 0 swhold
+
 * copy A
 XbA vddA 0 ibotaA ibcmpA bias
 VmoA ldotaA ibotaA 0
@@ -37,6 +50,7 @@ RpA vcs inpA 1k
 RmA vrs inmA 1k
 XcA vddA 0 ldcmpA inpA inmA tripA comparator
 CtA tripA 0 5f
+
 * copy B
 XbB vddB 0 ibotaB ibcmpB bias
 VmoB ldotaB ibotaB 0
@@ -48,72 +62,185 @@ RpB vcs inpB 1k
 RmB vrs inmB 1k
 XcB vddB 0 ldcmpB inpB inmB tripB comparator
 CtB tripB 0 5f
+
+* copy C
+XbC vddC 0 ibotaC ibcmpC bias
+VmoC ldotaC ibotaC 0
+VmcC ldcmpC ibcmpC 0
+XoC vddC 0 ldotaC vcC outC outC ota
+RoC vcs vcC 1k
+CoC outC 0 100f
+RpC vcs inpC 1k
+RmC vrs inmC 1k
+XcC vddC 0 ldcmpC inpC inmC tripC comparator
+CtC tripC 0 5f
+
+* copy D
+XbD vddD 0 ibotaD ibcmpD bias
+VmoD ldotaD ibotaD 0
+VmcD ldcmpD ibcmpD 0
+XoD vddD 0 ldotaD vcD outD outD ota
+RoD vcs vcD 1k
+CoD outD 0 100f
+RpD vcs inpD 1k
+RmD vrs inmD 1k
+XcD vddD 0 ldcmpD inpD inmD tripD comparator
+CtD tripD 0 5f
+
 .control
-save i(VmoA) i(VmcA) i(VmoB) i(VmcB) i(VsupA) i(VsupB)
-tran 5n 1.02m 0 20n
-* final currents and their steadiness over the last 5 us
-meas tran foa find i(VmoA) at=1.02m
-meas tran fca find i(VmcA) at=1.02m
-meas tran fob find i(VmoB) at=1.02m
-meas tran fcb find i(VmcB) at=1.02m
-meas tran poa find i(VmoA) at=1.015m
-meas tran pca find i(VmcA) at=1.015m
-meas tran pob find i(VmoB) at=1.015m
-meas tran pcb find i(VmcB) at=1.015m
-let okv = 1
-let fl = vector(4)
-let pl = vector(4)
-let fl[0] = foa
-let fl[1] = fca
-let fl[2] = fob
-let fl[3] = fcb
-let pl[0] = poa
-let pl[1] = pca
-let pl[2] = pob
-let pl[3] = pcb
-let k = 0
-while k lt 4
-  if abs(fl[k]) lt 0.3u
-    let okv = 0
-  end
-  if abs(fl[k]) gt 3u
-    let okv = 0
-  end
-  if abs(fl[k] - pl[k]) gt 0.002 * abs(fl[k])
-    let okv = 0
-  end
-  let k = k + 1
-end
-* current into each output, positive; flag the samples outside +-2 % of the final value; the last
-* flagged time is the last exit from the band (time rises, so it is the largest of time * flag)
+save i(VmoA) i(VmcA) i(VmoB) i(VmcB) i(VmoC) i(VmcC) i(VmoD) i(VmcD) v(vddA) v(vddB)
+save @n.xba.xms1.nsg13_lv_nmos[ids] @n.xbb.xms1.nsg13_lv_nmos[ids]
+save @n.xba.xms2.nsg13_hv_pmos[ids] @n.xbb.xms2.nsg13_hv_pmos[ids]
+save @n.xbc.xms1.nsg13_lv_nmos[ids] @n.xbc.xms2.nsg13_hv_pmos[ids]
+save @n.xbd.xms1.nsg13_lv_nmos[ids] @n.xbd.xms2.nsg13_hv_pmos[ids]
+tran 2u 10.03m 0 2u
+
+* output currents, positive
 let ioa = abs(i(VmoA))
 let ica = abs(i(VmcA))
 let iob = abs(i(VmoB))
 let icb = abs(i(VmcB))
-let eoa = abs(ioa - abs(foa)) gt 0.02 * abs(foa)
-let eca = abs(ica - abs(fca)) gt 0.02 * abs(fca)
-let eob = abs(iob - abs(fob)) gt 0.02 * abs(fob)
-let ecb = abs(icb - abs(fcb)) gt 0.02 * abs(fcb)
-* settling from the end of each copy's ramp (1 us, 1 ms); in band before the ramp ended reads 0
-let soa = (vecmax(time * eoa) - 1u) * 1e6
-let sca = (vecmax(time * eca) - 1u) * 1e6
-let sob = (vecmax(time * eob) - 1m) * 1e6
-let scb = (vecmax(time * ecb) - 1m) * 1e6
-let s1 = (soa gt sca) * soa + (soa le sca) * sca
-let s2 = (sob gt scb) * sob + (sob le scb) * scb
-let s1 = (s1 gt 0) * s1 + 0
-let s2 = (s2 gt 0) * s2 + 0
-let sw = (s1 gt s2) * s1 + (s1 le s2) * s2
-let ia = abs(foa) * 1e6
-let ic = abs(fca) * 1e6
+let ioc = abs(i(VmoC))
+let icc = abs(i(VmcC))
+let iod = abs(i(VmoD))
+let icd = abs(i(VmcD))
+
+* final currents and their steadiness over the last 5 us
+meas tran foa find ioa at=10.03m
+meas tran fca find ica at=10.03m
+meas tran fob find iob at=10.03m
+meas tran fcb find icb at=10.03m
+meas tran foc find ioc at=10.03m
+meas tran fcc find icc at=10.03m
+meas tran fod find iod at=10.03m
+meas tran fcd find icd at=10.03m
+meas tran poa find ioa at=10.025m
+meas tran pca find ica at=10.025m
+meas tran pob find iob at=10.025m
+meas tran pcb find icb at=10.025m
+meas tran poc find ioc at=10.025m
+meas tran pcc find icc at=10.025m
+meas tran pod find iod at=10.025m
+meas tran pcd find icd at=10.025m
+
+* held copies just before the release
+meas tran zoa find ioa at=1.99u
+meas tran zca find ica at=1.99u
+meas tran zob find iob at=10.0009m
+meas tran zcb find icb at=10.0009m
+meas tran uva find v(vddA) at=1.99u
+meas tran uvb find v(vddB) at=10.0009m
+meas tran eva find v(vddA) at=10.03m
+meas tran evb find v(vddB) at=10.03m
+
+* start-up currents
+let jxa = abs(@n.xba.xms1.nsg13_lv_nmos[ids])
+let jxb = abs(@n.xbb.xms1.nsg13_lv_nmos[ids])
+let sua = abs(@n.xba.xms2.nsg13_hv_pmos[ids]) + jxa
+let sub = abs(@n.xbb.xms2.nsg13_hv_pmos[ids]) + jxb
+let suc = abs(@n.xbc.xms2.nsg13_hv_pmos[ids]) + abs(@n.xbc.xms1.nsg13_lv_nmos[ids])
+let sud = abs(@n.xbd.xms2.nsg13_hv_pmos[ids]) + abs(@n.xbd.xms1.nsg13_lv_nmos[ids])
+meas tran ja max jxa from=2u to=4u
+meas tran jb max jxb from=10.001m to=10.003m
+meas tran qa find sua at=10.03m
+meas tran qb find sub at=10.03m
+meas tran qc find suc at=10.03m
+meas tran qd find sud at=10.03m
+
+* operating checks
+let okv = 1
+let fl = vector(8)
+let pl = vector(8)
+let fl[0] = foa
+let fl[1] = fca
+let fl[2] = fob
+let fl[3] = fcb
+let fl[4] = foc
+let fl[5] = fcc
+let fl[6] = fod
+let fl[7] = fcd
+let pl[0] = poa
+let pl[1] = pca
+let pl[2] = pob
+let pl[3] = pcb
+let pl[4] = poc
+let pl[5] = pcc
+let pl[6] = pod
+let pl[7] = pcd
+let k = 0
+while k lt 8
+  if fl[k] lt 0.3u
+    let okv = 0
+  end
+  if fl[k] gt 3u
+    let okv = 0
+  end
+  if abs(fl[k] - pl[k]) gt 0.002 * fl[k]
+    let okv = 0
+  end
+  let k = k + 1
+end
+if zoa gt 0.02 * foa
+  let okv = 0
+end
+if zca gt 0.02 * fca
+  let okv = 0
+end
+if zob gt 0.02 * fob
+  let okv = 0
+end
+if zcb gt 0.02 * fcb
+  let okv = 0
+end
+if uva lt 0.99 * eva
+  let okv = 0
+end
+if uvb lt 0.99 * evb
+  let okv = 0
+end
+
+* settling: flag the samples outside +-2 % of the final value; time rises, so the last flagged time
+* is the largest of time * flag. Inside the band before the reference time reads 0.
+let eoa = abs(ioa - foa) gt 0.02 * foa
+let eca = abs(ica - fca) gt 0.02 * fca
+let eob = abs(iob - fob) gt 0.02 * fob
+let ecb = abs(icb - fcb) gt 0.02 * fcb
+let eoc = abs(ioc - foc) gt 0.02 * foc
+let ecc = abs(icc - fcc) gt 0.02 * fcc
+let eod = abs(iod - fod) gt 0.02 * fod
+let ecd = abs(icd - fcd) gt 0.02 * fcd
+let st = vector(8)
+let st[0] = (vecmax(time * eoa) - 2u) * 1e6
+let st[1] = (vecmax(time * eca) - 2u) * 1e6
+let st[2] = (vecmax(time * eob) - 10.001m) * 1e6
+let st[3] = (vecmax(time * ecb) - 10.001m) * 1e6
+let st[4] = (vecmax(time * eoc) - 1u) * 1e6
+let st[5] = (vecmax(time * ecc) - 1u) * 1e6
+let st[6] = (vecmax(time * eod) - 10m) * 1e6
+let st[7] = (vecmax(time * ecd) - 10m) * 1e6
+let st = (st gt 0) * st
+let sh = vecmax(st[0,3])
+let sr = vecmax(st[4,7])
+let sw = vecmax(st)
+let ia = foa * 1e6
+let ic = fca * 1e6
+let ji = ((ja lt jb) * ja + (ja ge jb) * jb) * 1e6
+let ql = vector(4)
+let ql[0] = qa
+let ql[1] = qb
+let ql[2] = qc
+let ql[3] = qd
+let qi = vecmax(ql) * 1e6
 if okv = 1
   echo "i_ota_ua = $&ia"
   echo "i_cmp_ua = $&ic"
-  echo "settle_1us_ramp_us = $&s1"
-  echo "settle_1ms_ramp_us = $&s2"
+  echo "startup_inject_ua = $&ji"
+  echo "startup_idle_ua = $&qi"
+  echo "settle_held_us = $&sh"
+  echo "settle_ramp_us = $&sr"
   echo "settle_us = $&sw"
 else
-  echo "startup: final current out of 0.3-3 uA or not steady: no figure"
+  echo "startup: zero state not held, supply not up at the release, or a final current out of 0.3-3 uA or not steady: no figure"
 end
 .endc
 .end
