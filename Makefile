@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= pm_int
 CORNER ?= tt
 
-.PHONY: all setup rtl table layout check test signoff pending convert bench records stepcheck crossings clean
+.PHONY: all setup rtl table layout layout-png check test signoff pending convert bench records stepcheck crossings clean
 
 all: rtl layout
 
@@ -39,6 +39,12 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
 	@test build/layout/$*.mag -nt layout/$*.tcl || { cat build/layout/$*.log; echo "layout: $* not written"; exit 1; }
 build/layout/core.mag: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+# the README's picture of the drawn core
+PYTHON_EXE ?= python3
+layout-png: layout
+	cd build/layout && echo "load core; select top cell; gds write core.gds; quit -noprompt" | $(MAGIC) >core_gds.log 2>&1
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/core.gds doc/core_layout.png
 
 check: rtl
 	$(PYTHON) -m pytest -q tests

@@ -74,7 +74,8 @@ Chd holdd 0 5f
 
 .ic v(sk)={vdd}
 .control
-optran 0 0 0 10n 6u 0
+* 2 ns steps: at 10 ns the transient stopped at tt, 70 C as the bias start-up injects at power-on
+optran 0 0 0 2n 6u 0
 tran 1n 1.5u
 let vh = v(vdd)[length(v(vdd))-1] / 2
 let dd = v(xd.xcore.out) - v(xd.vref)

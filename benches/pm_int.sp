@@ -52,7 +52,8 @@ Cw_hold hold 0 2f
 Chold hold 0 5f
 .ic v(sk)={vdd}
 .control
-optran 0 0 0 10n 6u 0
+* 2 ns steps: at 10 ns the transient stopped at tt, 70 C as the bias start-up injects at power-on
+optran 0 0 0 2n 6u 0
 op
 let vd = v(vdd)
 let vo = v(out)

@@ -34,6 +34,20 @@ proc via12 {x y} {
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# Via stack from metal level low to level high (6 is TopMetal1), centred on x y.
+proc stack {x y low high} {
+    set metal_half {0 0.15 0.2 0.2 0.2 0.5 0.9}
+    set cut_half {0 0.1 0.1 0.1 0.1 0.4}
+    for {set level $low} {$level <= $high} {incr level} {
+        set half [lindex $metal_half $level]
+        rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set half [lindex $cut_half $level]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 # Place a generated device with the lower left corner of its bounding box at (x, y).
 proc place {name device x y args} {
     box $x $y $x $y
@@ -223,6 +237,25 @@ via1 [column xsink 2 0] $ny
 via1 [column xsink 2 2] $ny
 hwire m2 $ny [column xsink 2 0] [column xsink 2 2]
 vwire m2 $o2_x $ny [piny xm5/D]
+
+# O1 CAPACITOR
+# XC_o1 sits in the empty band right of the pair, its bottom plate on vss so that o1's top plate
+# is shielded from the wiring below. Its TopMetal1 reaches o1 at the turn into XM5's gate, away
+# from d1 and trip. Via4 keeps 0.81 um from the MIM.
+
+set o1_cap_side 2.0
+set o1_cap_x 31.6                               ;# MIM centre
+set o1_cap_top 6.5                              ;# MIM top edge
+set o1_cap_y [expr {$o1_cap_top - $o1_cap_side / 2.0}]
+place xco1 cap_cmim [expr {$o1_cap_x - $o1_cap_side / 2.0 - 0.6}] [expr {$o1_cap_y - $o1_cap_side / 2.0 - 0.6}] \
+    w $o1_cap_side l $o1_cap_side
+stack $o1_turn $ly 2 6
+rect metal6 [expr {$o1_cap_x - 0.9}] [expr {$o1_cap_top - 0.4}] [expr {$o1_turn + 0.9}] [expr {$ly + 0.9}]
+
+# bottom plate straight down to the vss rail
+set plate_bottom [expr {$o1_cap_y - $o1_cap_side / 2.0 - 0.6}]
+stack $o1_cap_x 0.5 1 5
+rect metal5 [expr {$o1_cap_x - 0.5}] 0.5 [expr {$o1_cap_x + 0.5}] [expr {$plate_bottom + 0.5}]
 
 # STAGE 3 AND OUTPUT INVERTER
 

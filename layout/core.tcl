@@ -53,7 +53,10 @@ set x_reset 3.0
 set y_reset 18.8
 set x_gap 22.5                  ;# out riser between the reset cell and the ota
 set x_ota 23.5
-set x_cmp [expr {$x_ota + 115.3 + 3.0}]
+load ota
+select top cell
+set ota_width [expr {[lindex [box values] 2] - [lindex [box values] 0]}]
+set x_cmp [expr {$x_ota + $ota_width + 3.0}]
 set width [expr {$x_cmp + 41.0}]
 set height [expr {$y_cells + 32.0}]
 
@@ -166,9 +169,9 @@ hwire metal1 $y_cmp_inm [expr {$x_vref - 0.15}] [expr {$x_cmp + 0.3}]
 stack $x_vref $y_cmp_inm 1 2
 vwire metal2 $x_vref $y_cmp_inm $height
 
-set x_ib_ota [expr {$x_ota + 115.3 + 0.3}]
+set x_ib_ota [expr {$x_ota + $ota_width + 0.3}]
 set y_ib_ota [expr {$y_cells + 25.28}]
-rect metal1 [expr {$x_ota + 115.2}] [expr {$y_ib_ota - 0.105}] $x_ib_ota [expr {$y_ib_ota + 0.105}]
+rect metal1 [expr {$x_ota + $ota_width - 0.1}] [expr {$y_ib_ota - 0.105}] $x_ib_ota [expr {$y_ib_ota + 0.105}]
 stack $x_ib_ota $y_ib_ota 1 2
 vwire metal2 $x_ib_ota $y_ib_ota $height
 

@@ -1,14 +1,14 @@
 # Run from the layout folder: the cell ota and its device cells are written there.
 
 # DEVICE SIZES (as in spice/ota.spice)
-set cc_side 20                  ;# XCc cap_cmim, w = l
-set cl_side 14                  ;# XCL
+set cc_side 24.5                ;# XCc cap_cmim, w = l
+set cl_side 20                  ;# XCL
 set cf_side 30                  ;# XCf
 set rf_length 100               ;# XRf1 to XRf4 rppd, each
 set rz_length 80                ;# XRz rppd
 set res_width 0.5
-set tail_fingers 4              ;# XM7
-set tail_width 8
+set tail_fingers 8              ;# XM7
+set tail_width 16
 set load_fingers 3              ;# XM6
 set load_width 6
 set stage2_fingers 1            ;# XM5

@@ -35,11 +35,16 @@ XM2 o1 inp tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.320p ad=2.320p ps=17.16u pd
 * by gm_p/gm_n < 1); wide for low |Vgs| so the pair keeps Vds at vref 0.763 V and 1.08 V
 XM3 d1 d1 vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
 XM4 o1 d1 vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
+* band limit at o1, 2 x 2 um cmim: the first stage's white noise reaches the decision over a band
+* set by its own speed, and with only device and wire capacitance at o1 it decided in 2.4 ns at ff,
+* 70 C, where its noise read 0.30 mV. With the cap and the drawn wiring (about 5 fF) it decides in
+* 6.5 ns there (0.17 mV) and in 16.4 ns at ss, 1.08 V, 0 C; 3 x 3 um took that to 20.8 ns
+XC_o1 o1 vss cap_cmim w=2u l=2u
 
 * --- stage 2: PMOS common source on o1, sink 1 uA ---
-* small (0.5/0.4 um) so o1 carries little gate capacitance: the first stage's gm over C at o1 sets
-* the delay on a slow ramp; W/L chosen so the stage switches at the o1 of balance with the load at
-* 2.75 uA a side (systematic offset -0.1 to -2 mV from ss 0 C to ff 70 C)
+* small (0.5/0.4 um) so its gate adds little to the set capacitance at o1; W/L chosen so the stage
+* switches at the o1 of balance with the load at 2.75 uA a side (systematic offset -0.1 to -2 mV
+* from ss 0 C to ff 70 C)
 XM5 o2 o1 vdd vdd sg13_lv_pmos w=0.5u l=0.4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * sink: two unit fingers, 1 uA: twice the first cut's, so o2 charges through vdd/2 sooner (-3 ns at
 * ss, 1.08 V, 0 C)

@@ -2,8 +2,8 @@
 * inp: vc (0.300 V, the reset level); inn: the summing node pd; out: the integrator output, which
 * ramps from vc up through vref (0.642-0.763 V) and must swing to 0.85 V with its gain kept.
 * ib: the bias block sinks 1 uA from this node; the diode-connected PMOS here holds it and both
-* stage currents are mirrored from it. Currents at tt (ib = 1 uA): reference 1, tail 4, second
-* stage 3: 8 uA (9.6 uW).
+* stage currents are mirrored from it. Currents at tt (ib = 1 uA): reference 1, tail 8, second
+* stage 3: 12 uA (14.4 uW).
 * Unit PMOS finger w = 2 um, l = 2 um (1 uA) in every mirror so the ratios are finger counts.
 * Junction areas follow the kit's finger rule (0.34 um outer, 0.38 um inner diffusion).
 .subckt ota vdd vss ib inp inn out
@@ -20,21 +20,22 @@ XRf4 nf3 nbf vss rppd w=0.5u l=100u b=0
 XCf nbf vdd cap_cmim w=30u l=30u
 
 * --- stage 1: PMOS pair at the 0.3 V common mode ---
-* tail, four unit fingers: 4 uA; at ss, 1.08 V, 0 C the tail node sits ~0.93 V, so the tail keeps
-* >= 150 mV across it
-XM7 tail nbf vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* tail, eight unit fingers: 8 uA. Doubled with Cc raised to 0.9 pF: the in-band noise at out falls
+* as kT/Cc while the slew rate and the reset's settling stay those of 4 uA on 0.6 pF
+XM7 tail nbf vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * input pair, thick-oxide PMOS: inn is the summing node, and a thin-oxide gate there leaks 6 pA
 * (tt) to 20 pA (ff, 70 C) of tunnelling current into it, more than the 3.4 pA at the low end
 * of the range; the thick oxide leaks nothing measurable. Bulk on the tail (own n-well) for the
 * lower |Vt| that the headroom needs. W = 60 um (six 10 um fingers): weak inversion,
-* gm/Id ~ 24, gm = 47 uS at 2 uA for GBW = gm/Cc ~ 12 MHz; W*L = 24 um^2: sigma(dVt) =
+* gm/Id ~ 24, gm ~ 90 uS at 4 uA for GBW = gm/Cc ~ 16 MHz; W*L = 24 um^2: sigma(dVt) =
 * 4.5 mV*um/sqrt(24 um^2) = 0.9 mV a device. Minimum thick-oxide l = 0.4 um keeps Cgg ~ 38 fF.
 * inp's side drives the output node x1, the diode is on inn's side: x1 falls as inp rises.
 XM1 x1 inp tail tail sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 XM2 x2 inn tail tail sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 * NMOS mirror load: l = 4 um for output resistance (the thin-oxide NMOS gds sets the first
 * stage's gain, ~34 dB) and W*L = 8 um^2 for matching (3.9 mV*um / 2.8 um = 1.4 mV a device,
-* divided by gm1/gm3 ~ 2 at the input); gm3 ~ 23 uS keeps the mirror pole near 30 MHz
+* divided by gm1/gm3 ~ 2 at the input); at 4 uA a side gm3 ~ 45 uS keeps the mirror pole well
+* above the crossover
 XM3 x2 x2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 x1 x2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -46,19 +47,18 @@ XM5 out x1 vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.6
 XM6 out nbf vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
 * --- Miller compensation ---
-* Cc: 20 x 20 um cmim = 0.60 pF; GBW = gm1/(2 pi Cc) ~ 12 MHz at tt. The in-band noise at out
-* scales as kT/Cc and the slew rate as I_tail/Cc (6.7 V/us at tt): 0.60 pF keeps the reset from
-* vref settled to 1 mV within the reset budget at ss, 1.08 V, 0 C on the bias block's current.
-XCc cz out cap_cmim w=20u l=20u
+* Cc: 24.5 x 24.5 um cmim ~ 0.90 pF. The in-band noise at out scales as kT/Cc and the slew rate
+* as I_tail/Cc (8.9 V/us at tt): with the 8 uA tail the reset from vref at code 31 settles to 1 mV
+* in 193 ns at ss, 1.08 V, 0 C, as it did with 4 uA on 0.60 pF
+XCc cz out cap_cmim w=24.5u l=24.5u
 * nulling resistor, rppd 0.5 x 80 um ~ 42 kOhm (> 1/gm5 ~ 23 kOhm): the left-half-plane zero
-* at 1/(2 pi Cc (Rz - 1/gm5)) ~ 14 MHz near the output pole gm5/CL holds the phase margin in reset
-* (unity feedback) with CL below; 100 um gave 1-2 deg more but a 30 ns slower reset at ss, 0 C
+* at 1/(2 pi Cc (Rz - 1/gm5)) ~ 9 MHz near the output pole gm5/CL holds the phase margin in reset
+* (unity feedback) with CL below; 90 um slowed the reset's last millivolt (248 ns at ss, 0 C)
 XRz x1 cz vss rppd w=0.5u l=80u b=0
-* output capacitor, 14 x 14 um cmim ~ 0.30 pF: above the loop band the out node is held only by
-* 1/gm5 through Cc and Rz, and the noise of M5, M6 and Rz there integrates to about kT/C of out;
-* with the ~50 fF of wire and gate alone that part was ~0.47 mV rms from 10 MHz up (integrating,
-* tt, 70 C). More CL lowers the output pole gm5/CL under the crossover: 14 um keeps the reset
-* phase margin >= 62 deg at ff, 70 C and the reset settled within 180 ns at ss, 1.08 V, 0 C
-XCL out vss cap_cmim w=14u l=14u
+* output capacitor, 20 x 20 um cmim ~ 0.60 pF: above the loop band the out node is held only by
+* 1/gm5 through Cc and Rz, and the noise of M5, M6 and Rz there integrates to about kT/C of out.
+* More CL lowers the output pole gm5/CL under the crossover: 20 um keeps the reset phase margin
+* >= 59 deg at every corner (22 um gave 57 deg at ss, 70 C)
+XCL out vss cap_cmim w=20u l=20u
 
 .ends ota

@@ -2,8 +2,76 @@
 
 One entry for each design failure met on the way: what failed, its cause, the fix, and the run
 that showed it. "Scratch" runs are exploratory decks kept outside the project; runs named by
-command are the project's own benches. All figures are from the schematic (no block is drawn yet),
-2026-12-22.
+command are the project's own benches. The sections from "The channel" on are from the first cut
+(schematic, 2026-12-22); the first section is the work on the corners, CI's time and the drawn
+core (2026-12-23), where each figure says whether it comes from the schematic or the extraction.
+
+## Corners, CI time and the drawn core
+
+- **Trip-charge bench too slow for CI.** What failed: CI took 3141 s on 8 cores, and the trip-charge
+  bench's 36 runs took 402 of the 478 CPU minutes of its run folders. Cause: every run trimmed
+  through the pins with the quantizer in the loop at 80.8 MHz, where each clock edge is a breakpoint
+  of the transient (about 95 s a conversion). Fix: the bench trims on the analog macro alone. hold's
+  rise is put on the 80.8 MHz grid by the code rule exactly as done would show it, so the trim sees
+  what production sees, and every conversion of one point is the same deck but for the trim pins'
+  sources (one die under mismatch). Without clock breakpoints the largest step was chosen against a
+  2 ns reference (make stepcheck, 4 nA at code 16, at 27 C 1.2 V and at each corner's own point):
+  5 ns stays within 0.004 % of the reference at every corner, 10 ns is 0.086 % off at ss_cold, and
+  20 ns 0.098 %. A 5 ns conversion takes 6 to 8 s against 13 to 16 s at 2 ns; signoff sim tripq at
+  ss_cold (4 points and 24 mismatch samples) took 158 s of wall and 1076 s of CPU.
+
+  | corner | conditions | 2 ns (us) | 5 ns | 10 ns | 20 ns |
+  |---|---|---|---|---|---|
+  | tt | 27 C, 1.2 V | 10.11829 | +0.0020 % | +0.0030 % | +0.0030 % |
+  | tt | own | 10.11829 | +0.0020 % | +0.0030 % | +0.0030 % |
+  | ss_cold | 27 C, 1.2 V | 11.13629 | -0.0009 % | -0.0862 % | -0.0979 % |
+  | ss_cold | own | 11.14609 | +0.0009 % | -0.0888 % | -0.0807 % |
+  | ff_hot | 27 C, 1.2 V | 9.10053 | +0.0002 % | +0.0034 % | +0.0011 % |
+  | ff_hot | own | 9.09298 | -0.0038 % | -0.0019 % | -0.0004 % |
+
+- **Noise bench measured k at a wrong operating point.** What failed: the k channel's vc was driven
+  through 1 uF, which the 6 us transient that finds the operating point cannot charge, so vc and pd
+  sat near 0 V and k read 1.73 at ff_hot (1.64 tt, 1.57 ss_cold). Fix: the AC rides on the
+  integrating channel's own reference source, so vc moves and its DC point does not, and the deck
+  prints nothing unless vc is within 10 % of vrefin/3 and pd within 20 mV of vc. k is now 1.699
+  ff_hot, 1.626 tt, 1.569 ss_cold (signoff sim noise, schematic) and pd follows vc by 0.9995. The
+  model's integrating block run had the same channel; it now measures k as out over pd the same way
+  and guards the point.
+- **Latch states set by .ic on inner nodes.** Extraction renames a nested node, and ngspice only
+  warns of an initial condition on a node that is not there. The integrating decks (pm_int, noise,
+  the model's block runs) now clear the latch with a start pulse: a bench capacitor charged to vdd
+  decays through 1 kOhm into start, and a bench switch holds out 0.2 V above pd until the reset has
+  opened. The run wrapper treats "IC on non-existent node" and "Nodeset on non-existent node" as
+  fatal.
+- **Noise row: the comparator's band.** The comparator term is now integrated to 1/(4 t_d) with t_d
+  measured in the deck at this corner (out = vref to trip on the 0.4 V/us ramp at code 16: 3.1 ns at
+  ff_hot, 3.6 ns at tt, 5.2 ns at ss_cold, 70 C), in place of a fixed 20.8 MHz. The term rose from
+  0.116 to 0.255 mV at ff_hot, 70 C, so the sum rose to 0.541 mV (schematic).
+- **Noise row: the bias block's noise through the ota's ib.** Fix: an rppd-cmim low-pass (4 x 52 kOhm,
+  1.4 pF to vdd, about 0.55 MHz) on the mirror gates of the tail and the second-stage load. The
+  integrating term fell from 0.370 to 0.331 mV at ff_hot, 70 C (old noise bench: sum 0.526 to
+  0.496 mV).
+- **Bias start-up that never acted when hot (fixed).** The capacitor kick is gone. XMS3 senses the
+  multiplier's current: with the multiplier off vbn sits at vss, XMS2 (thick-oxide PMOS, 0.3/20 um,
+  gate on vbn) holds xs at vdd and XMS1 pulls vbp down, so the mirror drives current into XMN1; once
+  running, XMS3 takes xs to vss. The startup bench now starts each copy from the zero-current state
+  with the supply up, and after a 1 us and a 10 ms ramp. settle_us 0.39/0.25 tt, 0.93/0.48 ss_cold,
+  0.21/0.23 ff_hot at 0/70 C; the start-up injects 15 to 39 uA at the release and draws 1.4 to 58 nA
+  once running (signoff sim startup). A scratch copy without the start-up gave 12.7 us at tt 0 C and
+  no figure at ss_cold 0 C (the 10 ms copy never started), so the row fails there. On the way: a
+  thin-oxide pull-up with its gate at vss drew 0.55 uA once running, and a thick-oxide one 10 um long
+  105 nA at ff; 20 um long gives 52 to 58 nA.
+- **Minimum start width.** At ss_cold, code 31, 40 nA, out settles to 1 mV 192 ns after hold rises
+  and the comparator's delay is 11.7 ns, so start must last at least 204 ns at 80.8 MHz and 210 ns
+  (two periods) at 9.51 MHz (signoff sim startw, schematic of every cell). A conversion at 4 nA after
+  a start of exactly that width, launched at the trip, reads the same code as one after a 0.4 us
+  start, its trip 0.15 % later: the start_width row.
+- **Planted circuit fault hidden by the drawn comparator.** The old fault lengthened the comparator's
+  second-stage PMOS in its schematic; once the comparator is simulated from its extraction the patch
+  reaches nothing. The same slip in the layout script makes a 4 um device that overlaps its
+  neighbours (LVS: 5 PMOS against 7). The fault now sits in the bias block, which is simulated from
+  its schematic: its comparator output copy at w = 0.5 um, one finger, gives 34.4 ns at ss_cold,
+  0 C (scratch copy, signoff sim compdelay).
 
 ## The channel, its conversion benches and the noise bench
 
