@@ -32,11 +32,12 @@ Cpdi pdi 0 50f
 Rpdi pdi 0 10T
 Xi vdd 0 rini pdi sti tlo tlo tlo tlo thi holdi channel
 Chi holdi 0 5f
-* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, so start falls at ~0.35 us
-Cki sk 0 0.5n
+* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, so start falls at ~1 us
+Cki sk 0 1.5n
 Rki sk 0 1k noisy=0
 Rsti sk sti 1k
-* out held 0.2 V above pd until ~1.3 us, after the switch has opened, then released
+* out held 0.2 V above pd until ~4 us, after the reset has opened and the ota has settled at the
+* slowest corner, then released
 .model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15
 Sbi xi.xcore.out nbi sk 0 swkick
 Lbi xi.xcore.out nbi 1e15

@@ -7,9 +7,9 @@ pm_int: integrator phase margin while integrating (switch open, hold = 0, start 
 * wire); the core's wire load estimates; 5 fF of logic input on hold. Bias block and dac (code 16,
 * vrefin through 1 kOhm, trim pins from the rails through 1 kOhm) are the real ones.
 * Latch: trip is held low through 1 kOhm, and a start pulse clears it: a bench capacitor charged to
-* vdd decays through 1 kOhm into start, which falls at ~0.35 us. The operating point is the end of a
+* vdd decays through 1 kOhm into start, which falls at ~1 us. The operating point is the end of a
 * 6 us transient (ngspice optran, no gmin or source stepping, which would leave the bistable latch to
-* chance). Bench-only DC path: a switch holds out 0.2 V above pd (mid-ramp) until ~1.3 us, after the
+* chance). Bench-only DC path: a switch holds out 0.2 V above pd (mid-ramp) until ~4 us, after the
 * reset has opened, and 1e9 H in series with 0.2 V across Cf stands for that DC point; it is open at
 * the analysis frequencies (>= 1 kHz, against Cf's 1.6 GOhm).
 * Figure: pm_deg, printed only when 0.3 V < v(out) < 0.7 V, hold and start are low, pd sits at vc
@@ -24,7 +24,7 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vdd 1k
 Xdac vdd 0 vrefin t0 t1 t2 t3 t4 vc vref dac
-Cks sk 0 0.5n
+Cks sk 0 1.5n
 Rks sk 0 1k
 Rst sk start 1k
 Rtr trip 0 1k

@@ -1,7 +1,7 @@
 # Run from the layout folder: the cell ota and its device cells are written there.
 
 # DEVICE SIZES (as in spice/ota.spice)
-set cc_side 24.5                ;# XCc cap_cmim, w = l
+set cc_side 28.0                ;# XCc cap_cmim, w = l
 set cl_side 20                  ;# XCL
 set cf_side 30                  ;# XCf
 set rf_length 100               ;# XRf1 to XRf4 rppd, each

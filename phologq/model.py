@@ -228,8 +228,8 @@ def deck_integ(header, netlist, code, root):
     a 1e15 H path stands for that DC point; it is open at every analysis frequency."""
     lines = [f"* model block run: integrating channel at trim code {code}", header.rstrip(),
              netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
-        "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, start falls at ~0.35 us",
-        "Cks sk 0 0.5n", "Rks sk 0 1k noisy=0", "Rst sk st 1k",
+        "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, start falls at ~1 us",
+        "Cks sk 0 1.5n", "Rks sk 0 1k noisy=0", "Rst sk st 1k",
         ".model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15",
         "* channel z: AC current out of pd (the photocurrent's small signal); its noise run too",
         "Rrz vrin rinz 1k", "Xz vdd 0 rinz pdz st t0 t1 t2 t3 t4 holdz channel", "Chz holdz 0 5f",

@@ -20,14 +20,14 @@ XRf4 nf3 nbf vss rppd w=0.5u l=100u b=0
 XCf nbf vdd cap_cmim w=30u l=30u
 
 * --- stage 1: PMOS pair at the 0.3 V common mode ---
-* tail, eight unit fingers: 8 uA. Doubled with Cc raised to 0.9 pF: the in-band noise at out falls
-* as kT/Cc while the slew rate and the reset's settling stay those of 4 uA on 0.6 pF
+* tail, eight unit fingers: 8 uA, doubled with Cc so that the in-band noise at out, about kT/Cc,
+* falls while the crossover stays where it was
 XM7 tail nbf vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * input pair, thick-oxide PMOS: inn is the summing node, and a thin-oxide gate there leaks 6 pA
 * (tt) to 20 pA (ff, 70 C) of tunnelling current into it, more than the 3.4 pA at the low end
 * of the range; the thick oxide leaks nothing measurable. Bulk on the tail (own n-well) for the
 * lower |Vt| that the headroom needs. W = 60 um (six 10 um fingers): weak inversion,
-* gm/Id ~ 24, gm ~ 90 uS at 4 uA for GBW = gm/Cc ~ 16 MHz; W*L = 24 um^2: sigma(dVt) =
+* gm/Id ~ 24, gm ~ 90 uS at 4 uA for GBW = gm/(2 pi Cc) ~ 12 MHz; W*L = 24 um^2: sigma(dVt) =
 * 4.5 mV*um/sqrt(24 um^2) = 0.9 mV a device. Minimum thick-oxide l = 0.4 um keeps Cgg ~ 38 fF.
 * inp's side drives the output node x1, the diode is on inn's side: x1 falls as inp rises.
 XM1 x1 inp tail tail sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
@@ -47,10 +47,11 @@ XM5 out x1 vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.6
 XM6 out nbf vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
 * --- Miller compensation ---
-* Cc: 24.5 x 24.5 um cmim ~ 0.90 pF. The in-band noise at out scales as kT/Cc and the slew rate
-* as I_tail/Cc (8.9 V/us at tt): with the 8 uA tail the reset from vref at code 31 settles to 1 mV
-* in 193 ns at ss, 1.08 V, 0 C, as it did with 4 uA on 0.60 pF
-XCc cz out cap_cmim w=24.5u l=24.5u
+* Cc: 28 x 28 um cmim ~ 1.2 pF. The in-band noise at out scales as kT/Cc; with the 8 uA tail the
+* crossover stays low enough that the reset's phase margin holds 61 deg at ss with the passives'
+* bcs corner (24.5 um gave 51 deg there). The slew rate, I_tail/Cc, sets the reset's settling:
+* 266 ns to 1 mV from code 31 at ss, 1.08 V, 0 C
+XCc cz out cap_cmim w=28u l=28u
 * nulling resistor, rppd 0.5 x 80 um ~ 42 kOhm (> 1/gm5 ~ 23 kOhm): the left-half-plane zero
 * at 1/(2 pi Cc (Rz - 1/gm5)) ~ 9 MHz near the output pole gm5/CL holds the phase margin in reset
 * (unity feedback) with CL below; 90 um slowed the reset's last millivolt (248 ns at ss, 0 C)

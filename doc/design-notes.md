@@ -66,12 +66,85 @@ core (2026-12-23), where each figure says whether it comes from the schematic or
   (two periods) at 9.51 MHz (signoff sim startw, schematic of every cell). A conversion at 4 nA after
   a start of exactly that width, launched at the trip, reads the same code as one after a 0.4 us
   start, its trip 0.15 % later: the start_width row.
+- **Noise row closed (attempts).** Every figure is at ff_hot, 70 C, reset / integrating / comparator
+  = sum in mV, on the noise bench as it now stands unless said. Attempts 2 to 9 ran on a private copy
+  of the schematic with the comparator's and reset switch's wire-load estimates already gone
+  (baseline 0.342 / 0.332 / 0.299 = 0.563, t_d 2.4 ns).
+  1. Low-pass on the ota's mirror gates (above): 0.526 to 0.496 on the old bench.
+  2. An ideal 20 fF at the comparator's o1: 0.342 / 0.332 / 0.150 = 0.500, compdelay at ss_cold 0 C
+     19.2 ns (10 fF: 14.3 ns).
+  3. Ota tail 4 to 6 uA, Cc 20 to 24.5 um, Rz 80 to 53 um: 0.545; pm_rst 50.2 deg, fails.
+  4. Ota CL 14 to 20 um alone: 0.333 / 0.285 / 0.354 = 0.563 (the comparator term follows its delay,
+     2.26 ns).
+  5. Attempts 3 and 4 with a comparator tail of 15 fingers and 10 or 14 fF at o1: no figure, or
+     0.726; the extra tail current moves the systematic offset. Rejected.
+  6. Attempts 3 and 4 with 10 fF at o1: 0.467; pm_rst 40 to 47 deg, fails.
+  7. Tail 6 uA, Cc 24.5 um, Rz 90 um, CL 20 um and a 2.6 um cmim at o1: 0.467; the reset settled in
+     248 ns at ss_cold 0 C (193 before), fails. With CL 24 um: 0.452, dropped for the same Rz.
+  8. Tail 8 uA, Cc 24.5 um, Rz 80 um, CL 20 um (pm_rst at least 59.4, pm_int at least 75.9, settling
+     193 ns, power 29.9 uW) with a 2.6 um cmim at o1: 0.465; with CL 22 um 0.458 but pm_rst 57.2.
+  9. The same with a 3 x 3 um cmim at o1: 0.331 / 0.263 / 0.169 = 0.455 on the schematic (tt 0.420,
+     ss_cold 0.395), compdelay 16.9 ns at ss_cold 0 C.
+  On the drawn cells (ota, reset switch, comparator and core extracted; signoff sim noise compdelay),
+  attempt 9 read 0.314 / 0.246 / 0.149 = 0.426 mV but the comparator's delay was 20.8 ns at ss_cold,
+  0 C: the drawn o1 carries 4.8 fF of its own. With a 2 x 2 um cmim: 0.314 / 0.246 / 0.167 =
+  0.432 mV at ff_hot (tt 0.401, ss_cold 0.378), compdelay 16.4 ns worst. That is the design now. The
+  stretch row (0.35 mV) stays missed: the reset term alone, about sqrt(kT (Cf + Cp))/Cf, is 0.29 to
+  0.31 mV, and only a slower switch or a smaller Cp moves it.
+- **Transient operating point stopped at tt, 70 C.** With the new start-up the noise deck's optran
+  (10 ns steps) stopped with 'timestep too small' at tt, 70 C and gave nan everywhere. Cause: the
+  start-up's 20 to 40 uA injection at power-on inside a coarse step. Fix: 2 ns steps in every
+  optran (noise, pm_int, the model's block runs). A 1 us supply ramp in optran also ran but left out
+  at 0.20 V, outside the guard. Run: the failing deck rerun in plain ngspice with each option.
 - **Planted circuit fault hidden by the drawn comparator.** The old fault lengthened the comparator's
   second-stage PMOS in its schematic; once the comparator is simulated from its extraction the patch
   reaches nothing. The same slip in the layout script makes a 4 um device that overlaps its
   neighbours (LVS: 5 PMOS against 7). The fault now sits in the bias block, which is simulated from
   its schematic: its comparator output copy at w = 0.5 um, one finger, gives 34.4 ns at ss_cold,
   0 C (scratch copy, signoff sim compdelay).
+
+### The drawn cells
+
+The ota, the reset switch with its latch and the comparator are Magic cells of their own, and the
+core places them with Cf (layout/, make layout). Each is DRC-clean in the kit's KLayout deck and
+matches its schematic (signoff run signoff/core.toml). Extracted wiring (capacitance only):
+
+| net | fF | note |
+|---|---|---|
+| pd (core) | 10.7 | 7.0 inside the ota (the pair's inn gate bus over the tail and x2), 1.4 core routing, 1.9 Cf's own plate fringe; the architecture's budget is 3 fF |
+| out (core) | 49.0 | 33.7 of it to vss, with CL's and Cc's plates |
+| trip (core) | 21.2 | the latch sits at the far left, so trip runs back about 190 um under the vss rail |
+| o1 (comparator) | 4.8 | with the band-limit cmim's own fringe |
+| q, qb, on, offn (latch) | 2.3 to 4.1 | each estimated at 0.5 to 1 fF before |
+
+- **Reset switch, first DRC: 52 errors.** N-well enclosure of the n-tap at the strip ends (NW.e) and
+  narrow Metal1 gaps between via pads and gate straps (M1.b). Fix: the tap pulled 0.24 um in from the
+  cell's edges, Metal1 at 0.3 um between contact and via, straps 0.26 um wide.
+- **Reset switch: the switch devices' junctions.** The kit's generator draws the 0.15 um devices with
+  0.3 um contact heads, so the extracted as/ad next to inn are about twice the schematic's. LVS
+  does not compare them; the extraction carries them into every bench (the model bench's leakage
+  run measures the switch's current into inn on the drawn cell).
+- **Comparator, first LVS: 8 PMOS against 7.** The generator's joined gate bar put the load's
+  dummy gates on d1, and LVS drops a dummy only when gate, drain and source share a net. Fix: our own
+  gate bar over the active fingers, the dummies' gates on vdd.
+- **Comparator: o1 at 6.8 fF on the first cut**, 3.8 fF of it to d1, from full-width parallel Metal2
+  drain straps. Fix: drains rerouted, o1 0.2 um wide to XM5: 3.3 fF (4.8 fF with the cmim).
+- **Comparator script: helper procs named `contact` and `port`** hid Magic's own commands, so labels
+  went missing. Fix: renamed.
+- **Ota: the generator labels no strip after the last gate**, so XM7's last drain floated; the
+  script adds that strip. Via4 within 0.81 um of a MIM broke MIM.i; Metal2 on the thick-oxide gate
+  pads and rppd heads was under the minimum area.
+- **Ota: no EXTBlock on rppd.** This Magic writes no 111/0 layer over rppd, which the kit's LVS needs.
+  The script writes a small GDS of 111/0 rectangles over the resistor columns and places it as a
+  read-only cell.
+- **Ota: the NMOS mirror is dummy, XM3, XM4, dummy.** Each side is one finger, so the mirror can be
+  interdigitated no further than that; a common-centroid mirror would need each device split in the
+  schematic. Not changed.
+- **Core: M1.b at the ib_cmp via** (a 0.3 um pad on a 0.26 um strap notched the gate bar). Fix: the
+  via moved 0.25 um up the strap.
+- **Planted layout fault.** The via stack that joins the reset switch's inn riser to the pd line
+  started one level too high: DRC stays clean and the core's LVS fails ("port pd lacks 1
+  sg13_hv_pmos source/drain"). It is the layout fault of the core's configuration.
 
 ## The channel, its conversion benches and the noise bench
 
