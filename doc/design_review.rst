@@ -154,8 +154,11 @@ Second round: the landed design
    * - D3
      - serious
      - The noise row missed (0.526 mV at ff_hot, 70 C), and its comparator term used a fixed band.
-     - The comparator's band is 1/(4 t_d) with t_d measured in the deck at this corner.
-     - The noise row at every corner; the attempts stand in the design notes.
+     - The comparator's band is 1/(4 t_d) with t_d measured in the deck at this corner. The ota's
+       mirror gates are low-pass filtered, its tail doubled to 8 uA with Cc at 1.2 pF and CL at
+       0.6 pF, and a 2 x 2 um cmim sets the comparator's first-stage band.
+     - The noise row: 0.426 mV at ff_hot, 70 C on the drawn cells (0.470 on the cells' schematics,
+       which no longer carry wire-load estimates); every attempt stands in the design notes.
    * - D4
      - serious
      - Trim candidates measured side by side are different dies under mismatch.
@@ -166,7 +169,9 @@ Second round: the landed design
      - One flat extracted core removes five benches, and .ic on an inner node is only a warning.
      - Each block is drawn as its own cell; latch states are set by a start pulse; the run wrapper
        fails on an initial condition or nodeset on a missing node.
-     - tests/test_spice.py; every locked row runs on the drawn cells.
+     - tests/test_spice.py; every locked row runs on the drawn cells (signoff/phologq.toml lists
+       each drawn cell with its layout, and the core, so channel-level benches see the core's own
+       extraction).
    * - D6
      - serious
      - The drawn core's row cannot run on undrawn blocks.
@@ -178,14 +183,17 @@ Second round: the landed design
      - On the 1 ms ramp at 70 C the capacitor kick never acts, and the bias starts from leakage.
      - A start-up that senses the multiplier's current and injects until it flows.
      - The startup bench from the zero-current state with the supply up and after 1 us and 10 ms
-       ramps.
+       ramps, printing the start-up's own current (15 to 39 uA at the release, under 0.06 uA once
+       running); without the start-up a scratch copy gives no figure at ss_cold, 0 C.
    * - D8
      - minor
      - The minimum start width was stated in clock edges, 24.8 ns at 80.8 MHz against about 190 ns of
        reset settling.
      - The width in time is the larger of two clock periods and the reset's settling plus the
        comparator's delay, measured at ss_cold and code 31.
-     - The start_width row: a conversion after a trip whose start lasts exactly that width.
+     - The start_width row: a conversion after a trip whose start lasts exactly that width reads the
+       code of a 0.4 us start (286 ns at ss_cold on the drawn cells, stated in the README's pin
+       table).
    * - D9
      - minor
      - The review table had no severity and stood apart from the specification's place for it.

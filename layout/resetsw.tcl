@@ -99,6 +99,25 @@ proc gate_to {name y {island upright}} {
     stack [px $name G] $y $island
 }
 
+# Latch NOR: parallel NMOS pair between columns col and col + 1, series PMOS pair; the output goes
+# up to its Metal3 track from both rows, and the PMOS side's riser position is returned
+proc nor_output {na nb pa pb col trk} {
+    global c row_n track
+    to_rail $na L
+    to_rail $nb R
+    bridge $na R $nb L
+    set xn [expr {($c($col) + $c([expr {$col + 1}])) / 2.0}]
+    via1 $xn $row_n
+    vwire metal2 $xn $row_n $track($trk)
+    via2 $xn $track($trk)
+    to_rail $pa L
+    bridge $pa R $pb L
+    set xp [expr {[px $pb R] + 0.3}]
+    riser $pb R $xp $track($trk)
+    via2 $xp $track($trk)
+    return $xp
+}
+
 proc label_port {name index layer x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     label $name c $layer
@@ -254,33 +273,11 @@ hwire metal3 $t1 $xoffn_n $track(C)
 
 # NOR1: q = NOR(start, qb)
 
-to_rail XN1a L
-to_rail XN1b R
-bridge XN1a R XN1b L
-set xq_n [expr {($c(4) + $c(5)) / 2.0}]
-via1 $xq_n $row_n
-vwire metal2 $xq_n $row_n $track(B)
-via2 $xq_n $track(B)
-to_rail XP1a L
-bridge XP1a R XP1b L
-set xq_p [expr {[px XP1b R] + 0.3}]
-riser XP1b R $xq_p $track(B)
-via2 $xq_p $track(B)
+nor_output XN1a XN1b XP1a XP1b 4 B
 
 # NOR2: qb = NOR(trip, q)
 
-to_rail XN2a L
-to_rail XN2b R
-bridge XN2a R XN2b L
-set xqb_n [expr {($c(6) + $c(7)) / 2.0}]
-via1 $xqb_n $row_n
-vwire metal2 $xqb_n $row_n $track(A)
-via2 $xqb_n $track(A)
-to_rail XP2a L
-bridge XP2a R XP2b L
-set xqb_p [expr {[px XP2b R] + 0.3}]
-riser XP2b R $xqb_p $track(A)
-via2 $xqb_p $track(A)
+set xqb_p [nor_output XN2a XN2b XP2a XP2b 6 A]
 
 # INV4 AND INV5: qn and hold
 

@@ -7,9 +7,9 @@ reads the trip time. It is a hard macro with production trim, on IHP SG13G2 at 1
 
 ```
  vrefin 0.9 V ─1 kΩ─► dac (rppd string, 5-bit vref tree) ─► vc 0.300 V, vref 0.704 V ± 60 mV
- pd ──► core: Cf 100 fF ─ two-stage OTA (PMOS in) ─ out ─► 3-stage comparator ─ trip ─► SR latch ─ hold
-              └─ reset T-switch on (hold OR start) ─┘                         start (R, dominant) ─┘
- bias (beta multiplier, rppd, start-up) ─► 1 µA to the OTA, 1 µA to the comparator
+ pd ──► core: Cf 100 fF ─ two-stage OTA (PMOS in, 8 µA) ─ out ─► 3-stage comparator ─ trip ─► SR latch ─ hold
+              └─ reset T-switch on (hold OR start) ─┘                              start (R, dominant) ─┘
+ bias (beta multiplier, rppd, current-sensing start-up) ─► 1 µA to the OTA (filtered), 1 µA to the comparator
  clk (F_pri 9.51 MHz), start, hold ─► quantizer (SystemVerilog: lead-in, code counter, N_k divider,
                                       hold synchronizer) ─► d[7:0], done
 ```
@@ -60,8 +60,8 @@ Rows not met, and parts not built yet, are listed with their reasons in `signoff
 ## Set-up and the two commands
 
 Needs the tools of this machine kind: ngspice 45 (with XSPICE and Icarus co-simulation), Icarus Verilog
-13, GNU make, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off command of
-this workplace. Only a last line reading `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+13, Magic 8.3, GNU make, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off
+command of this workplace. Only a last line reading `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the pending list.
 
     make convert I=4n     # the main job: trim at typical, then convert 4 nA, print the code
@@ -69,8 +69,10 @@ failing item is on the pending list.
 
 `make convert` installs the Python packages it needs (`requirements.txt`), trims the channel at tt, 1.2 V,
 27 °C through its pins, converts the current with the quantizer RTL in the loop (ngspice d_cosim), and
-prints the code, the ideal code and the trip time. `make bench BENCH=pm_int CORNER=ss_cold` runs one
-bench at one corner.
+prints the code, the ideal code and the trip time. It simulates the cells' schematics; the benches of
+`make test` see the drawn cells' extraction. `make bench BENCH=pm_int CORNER=ss_cold` runs one bench at
+one corner, `make crossings` each block's shortest bench at the crossings of the specification's ranges,
+and `make stepcheck` the macro-alone conversion's time step against a 2 ns reference.
 
 ## Signal interface
 
@@ -80,7 +82,7 @@ bench at one corner.
 | vrefin | in | analog | 0.9 V reference through 1 kΩ; the string DAC's top |
 | pd | in | analog | photodiode cathode, the integrator's summing node (held at vc, 0.300 V) |
 | clk | in | digital | F_pri, 9.51 MHz (80.8 MHz during trim) |
-| start | in | digital, synchronous to clk | high resets the integrator and the logic; launched from a rising clk edge, high across at least two rising edges; its fall starts the exposure |
+| start | in | digital, synchronous to clk | high resets the integrator and the logic; launched from a rising clk edge and high across at least two rising edges and for at least 287 ns (the reset's settling plus the comparator's delay at ss_cold, code 31: 271 + 16 ns, startw bench on the drawn cells), which is three periods at 9.51 MHz and 24 at 80.8 MHz; its fall starts the exposure |
 | t4 … t0 | in | static | trim code, t4 the most significant; vref = 0.704 V + (code − 16) × 3.9 mV |
 | hold | out (macro) / in (logic) | asynchronous | the latch: rises at the trip, held until the next start |
 | d[7:0] | out | digital | the code, written once per exposure |
@@ -96,12 +98,21 @@ A target beyond either end returns that end and says so; a missing or garbled me
 
 ## Layout
 
-Not drawn yet (see `signoff/pending`).
+![the drawn core](doc/core_layout.png)
+
+The core (193 × 36 µm) is drawn in Magic Tcl from the kit's device generators (`layout/`, `make layout`
+into build/layout). Left to right: the reset switch with its latch and Cf, the ota (PMOS pair as a
+common-centroid row with dummies, its own n-well on the tail), the Miller, output and filter capacitors,
+then the comparator (NMOS pair common-centroid). pd runs on one Metal3 line from Cf's top plate to the
+ota's and the switch's inn; trip, hold and start run down the far left edge and under the vss rail.
+Each cell is DRC-clean and matches its schematic alone and in the core (`signoff/core.toml`). The
+picture is made by `make layout-png` from the built layout.
 
 ## Files
 
 `spice/` one block a file (bias, dac, ota, resetsw, comparator; core and channel above them) ·
-`rtl/` the quantizer · `phologq/` trim, code rule, table generator, simulation runner, conversion ·
-`benches/` one bench for each locked row · `signoff/` the configuration, the locked limits (a copy) and
-the pending list · `docs/review.md` the review of the plan and what answers each finding ·
-`docs/design-notes.md` each design failure met, with cause and fix.
+`layout/` the drawn cells (ota, resetsw, comparator, core) · `rtl/` the quantizer · `phologq/` trim,
+code rule, table generator, simulation runner, conversion, model · `benches/` one bench for each locked
+row, and the crossings' configuration · `signoff/` the two configurations, the locked limits (copies)
+and the pending list · `doc/design_review.rst` the review table · `doc/design-notes.md` each design
+failure met, with cause and fix.

@@ -96,6 +96,31 @@ core (2026-12-23), where each figure says whether it comes from the schematic or
   start-up's 20 to 40 uA injection at power-on inside a coarse step. Fix: 2 ns steps in every
   optran (noise, pm_int, the model's block runs). A 1 us supply ramp in optran also ran but left out
   at 0.20 V, outside the guard. Run: the failing deck rerun in plain ngspice with each option.
+- **Crossings (make crossings, on the drawn cells).** Each block's shortest bench (startup for the
+  bias, pm_rst and pm_int for the ota, compdelay for the comparator and the string's two ends,
+  startw for the reset switch and latch) at ss, 1.08 V, 0 C with typical passives; ff, 1.08 V, 70 C;
+  ss with res and cap bcs; ff, 1.32 V, with res and cap wcs; each at 0 and 70 C (benches/crossings.toml).
+  The first run failed twice. pm_rst at ss with the bcs passives read 50.6 deg at 70 C (53.1 at
+  0 C): with the 8 uA tail the crossover had moved up against the output pole, which the smaller
+  bcs capacitors and the slow second stage bring down. A sweep on the schematic (Rz, CL, the second
+  stage's current, Cc) found the margin moving the other way at ff_hot for most levers; Cc at
+  28 um alone held it everywhere (61.5 deg worst on the schematic), so Cc is now 28 um, at the cost
+  of the reset's settling (194 to 266 ns at ss_cold, code 31). pm_int printed no figure at ss, 0 C
+  with typical passives: the bench's switch released out at 1.3 us, before the bias had started
+  (0.8 us) and the ota had settled, so out sat at 0.70 V, outside the guard. The bench's start pulse
+  now decays three times slower (switch released at about 4 us) in pm_int, noise and the model's
+  block run. The second run, every row met:
+
+  | crossing | startup (us) | pm_rst (deg) | pm_int (deg) | comp_delay (ns) | start width (ns) |
+  |---|---|---|---|---|---|
+  | ss, 1.08 V, typical passives | 0.81 | 65.5 | 79.8 | 14.7 | 233 |
+  | ff, 1.08 V, 70 C | 0.26 | 66.2 | 82.3 | 9.7 | 147 |
+  | ss, res and cap bcs | 0.70 | 60.8 | 77.5 | 13.0 | 183 |
+  | ff, 1.32 V, res and cap wcs | 0.26 | 73.1 | 90.3 | 13.4 | 236 |
+
+  vref - vc stayed 341.0 to 342.2 mV at code 0 and 462.3 to 462.6 mV at code 31 at every crossing.
+  The failing case stays in the crossings' configuration, outside CI: adding a corner to the CI
+  configuration would run every row there.
 - **Planted circuit fault hidden by the drawn comparator.** The old fault lengthened the comparator's
   second-stage PMOS in its schematic; once the comparator is simulated from its extraction the patch
   reaches nothing. The same slip in the layout script makes a 4 um device that overlaps its
