@@ -142,7 +142,8 @@ Second round: the landed design
        the code rule, every conversion of a point on one die, at a 5 ns largest step chosen against a
        2 ns reference.
      - make stepcheck (within 0.004 % of the reference at every corner); .ci/run prints wall and CPU
-       time.
+       time: 1372 s and 7844 s in a fresh clone on 8 cores, with the drawn core (budgets 1800 s and
+       9000 s).
    * - D2
      - serious
      - The k channel was driven through 1 uF, which the transient operating point cannot charge, so
@@ -150,7 +151,8 @@ Second round: the landed design
      - The AC rides on the channel's own reference source, so vc moves and its DC point does not;
        the operating point is guarded, in the noise deck and in the model's integrating block run.
      - tests/test_bench_guards.py puts the 1 uF back and requires no figure; k at tt, ss_cold and
-       ff_hot went from 1.64, 1.57 and 1.73 to 1.626, 1.569 and 1.699 (schematic).
+       ff_hot went from 1.64, 1.57 and 1.73 to 1.626, 1.569 and 1.699 (schematic); 1.586, 1.536 and
+       1.650 on the drawn cells.
    * - D3
      - serious
      - The noise row missed (0.526 mV at ff_hot, 70 C), and its comparator term used a fixed band.
@@ -177,7 +179,7 @@ Second round: the landed design
      - The drawn core's row cannot run on undrawn blocks.
      - The core's bench feeds it from NMOS mirrors at the bias block's lowest output and from the
        string's source resistance with the filter capacitors.
-     - comp_delay_extracted in the core's configuration.
+     - comp_delay_extracted in the core's configuration: 15.4 ns at ss_cold, 0 C.
    * - D7
      - serious
      - On the 1 ms ramp at 70 C the capacitor kick never acts, and the bias starts from leakage.

@@ -16,46 +16,58 @@ reads the trip time. It is a hard macro with production trim, on IHP SG13G2 at 1
 
 ## Results
 
-Each row of the locked limits (and the project's own row code_restart), its worst value over the corners and conditions that signoff ran, and
-where that value came from. **Schematic** means the hand-written transistor netlists of `spice/` with
-estimated wire loads (no block is drawn yet); nothing here comes from an extracted layout. The logic
-rows come from the quantizer RTL in Icarus and from the quantizer routed by ORFS at its own slow and
-fast Liberty corners (signoff labels them tt).
+Each row of the locked limits and of the project's own rows, its worst value over the corners and
+conditions that signoff ran, and where that value came from. **Drawn** means the extracted layout
+(capacitance only) of the ota, the reset switch with its latch and the comparator, with the core's own
+extraction wherever a bench uses the core, and the schematics of the bias block and the string DAC,
+which are not drawn. The logic rows come from the quantizer RTL in Icarus and from the quantizer
+routed by ORFS at its own slow and fast Liberty corners (signoff labels them tt).
 
-The run that made every figure: CI's `signoff run signoff/phologq.toml`, from `.ci/run` in a fresh
-clone with an empty HOME, on 2026-12-23 at commit 4d439d7 (verdict SIGNOFF OPEN: every miss is on the
-pending list; CI wall time 3141 s; the run at 6ce1294 gave the same values). The table is that run's own table (build/signoff/phologq/spec),
-with the row keys and the source column added.
+The run that made every figure: CI's `signoff run` on each configuration, from `.ci/run` in a fresh
+clone with an empty HOME, on 2026-12-23 at commit d364a38 (verdicts: core SIGNOFF PASS, phologq
+SIGNOFF OPEN, with the one miss on the pending list; CI wall time 1372 s on 8 cores, CPU time 7844 s).
+The table is that run's own tables (build/signoff/phologq/spec and build/signoff/core/spec), with the
+row keys and the source column added.
 
 | key | row | limit | worst | unit | where | least | greatest | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| code_40n | Code at 40 nA after trim at 27 C (ideal 93.7), whole channel | at least 91.7, at most 95.7 | 94 | LSB | tt | 94 | 94 | schematic | met |
-| code_12n | Code at 12 nA after trim at 27 C (ideal 81.7), whole channel | at least 79.7, at most 83.7 | 81 | LSB | tt | 81 | 81 | schematic | met |
-| code_4n | Code at 4 nA after trim at 27 C (ideal 70.7), whole channel | at least 68.7, at most 72.7 | 70 | LSB | tt | 70 | 70 | schematic | met |
-| channel_typ | Whole channel at typical: largest \|code - ideal\| | at most 2 | 0.703 | LSB | tt | 0.703 | 0.703 | schematic | met |
-| trip_charge | Trip charge after one trim at 27 C, at 0 and 70 C and both supply ends | at least 39.2, at most 40.8 | 39.81 | fC | ff_hot temp=70 vdd=1.08 | 39.81 | 40.13 | schematic | met |
-| trip_charge_mm | Trip charge after one trim at 27 C, under mismatch | at least 39.2, at most 40.8 | 40.151 | fC | tt temp=0 vdd=1.08 sample 4 | 39.895 | 40.151 | schematic | met |
-| trip_spread | Untrimmed trip charge (mid trim code) under mismatch, within 5% | at least 38, at most 42 | 41.139 | fC | tt temp=0 vdd=1.08 sample 2 | 40.041 | 41.139 | schematic | met (stretch) |
-| comp_delay | Comparator delay on a 0.4 V/us ramp | at most 20 | 10.281 | ns | ss_cold temp=0 | 3.642 | 10.281 | schematic | met |
-| pm_integrate | Integrator phase margin with the photodiode load, integrating | at least 55 | 79.848 | deg | ss_cold temp=70 | 79.848 | 84.404 | schematic | met |
-| pm_reset | Integrator phase margin with the photodiode load, in reset | at least 55 | 63.295 | deg | ff_hot temp=70 | 63.295 | 68.783 | schematic | met |
-| startup | Bias start-up: time from the end of the supply ramp to within 2% of the final current | at most 10 | 1.6902 | us | tt temp=70 | 0.77763 | 1.6902 | schematic | met |
-| noise | Noise at the comparator input, rms, without photocurrent shot noise: an estimate from .noise plus reset kT/C | at most 0.5 | 0.52632 | mV | ff_hot temp=70 | 0.46889 | 0.52632 | schematic | missed (pending) |
-| noise_stretch | Noise at the comparator input, stretch (estimate from .noise plus reset kT/C) | at most 0.35 | 0.52632 | mV | ff_hot temp=70 | 0.46889 | 0.52632 | schematic | missed (stretch) |
-| power | Power of the analog blocks and the string, on transistors | at most 40 | 25.291 | uW | tt | 25.291 | 25.291 | schematic | met |
-| model_agree | Model code minus transistor code at 4 nA, after trim; parameters from this corner's block runs | at most 1 | 0 | LSB | tt | 0 | 0 | model against schematic | met |
+| code_40n | Code at 40 nA after trim at 27 C (ideal 93.7), whole channel | at least 91.7, at most 95.7 | 93 | LSB | ss_cold | 93 | 94 | drawn | met |
+| code_12n | Code at 12 nA after trim at 27 C (ideal 81.7), whole channel | at least 79.7, at most 83.7 | 81 | LSB | tt | 81 | 81 | drawn | met |
+| code_4n | Code at 4 nA after trim at 27 C (ideal 70.7), whole channel | at least 68.7, at most 72.7 | 70 | LSB | tt | 70 | 70 | drawn | met |
+| channel_typ | Whole channel at typical: largest \|code - ideal\| | at most 2 | 0.703 | LSB | tt | 0.703 | 0.703 | drawn | met |
+| trip_charge | Trip charge after one trim at 27 C, at 0 and 70 C and both supply ends | at least 39.2, at most 40.8 | 39.825 | fC | ff_hot temp=0 vdd=1.32 | 39.825 | 40.126 | drawn | met |
+| trip_charge_mm | Trip charge after one trim at 27 C, under mismatch | at least 39.2, at most 40.8 | 40.251 | fC | tt temp=0 vdd=1.08 sample 3 | 39.752 | 40.251 | drawn | met |
+| trip_spread | Untrimmed trip charge (mid trim code) under mismatch, within 5% | at least 38, at most 42 | 41.437 | fC | tt temp=0 vdd=1.08 sample 3 | 40.892 | 41.437 | drawn | met (stretch) |
+| comp_delay | Comparator delay on a 0.4 V/us ramp | at most 20 | 16.383 | ns | ss_cold temp=0 | 7.408 | 16.383 | drawn | met |
+| pm_integrate | Integrator phase margin with the photodiode load, integrating | at least 55 | 82.128 | deg | ss_cold temp=70 | 82.128 | 88.889 | drawn | met |
+| pm_reset | Integrator phase margin with the photodiode load, in reset | at least 55 | 67.269 | deg | ff_hot temp=70 | 67.269 | 72.331 | drawn | met |
+| startup | Bias start-up: time from the end of the supply ramp to within 2% of the final current | at most 10 | 0.91448 | us | ss_cold temp=0 | 0.2121 | 0.91448 | drawn | met |
+| noise | Noise at the comparator input, rms, without photocurrent shot noise: an estimate from .noise plus reset kT/C | at most 0.5 | 0.42557 | mV | ff_hot temp=70 | 0.37275 | 0.42557 | drawn | met |
+| noise_stretch | Noise at the comparator input, stretch (estimate from .noise plus reset kT/C) | at most 0.35 | 0.42557 | mV | ff_hot temp=70 | 0.37275 | 0.42557 | drawn | missed (stretch) |
+| power | Power of the analog blocks and the string, on transistors | at most 40 | 29.873 | uW | tt | 29.873 | 29.873 | drawn | met |
+| model_agree | Model code minus transistor code at 4 nA, after trim; parameters from this corner's block runs | at most 1 | 0 | LSB | tt | 0 | 0 | model against drawn | met |
 | logic_bench | Self-checking quantizer bench: codes that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | quantizer RTL in Icarus | met |
 | logic_reset | Reset test: unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | quantizer RTL in Icarus | met |
 | flow_setup | Quantizer setup slack, slow and fast corners, 5% derate | at least 0 | 8.0269 | ns | tt | 8.0269 | 8.0269 | routed quantizer (ORFS) | met |
 | flow_hold | Quantizer hold slack, slow and fast corners, 5% derate | at least 0 | 0.1029 | ns | tt | 0.1029 | 0.1029 | routed quantizer (ORFS) | met |
 | flow_violations | Routing, antenna and DRC violations of the routed quantizer | at most 0 | 9 |  | tt | 9 | 9 | routed quantizer (ORFS) | missed (pending) |
-| code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | schematic | met |
+| code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | drawn | met |
+| start_width | A conversion after a trip at code 31 whose start lasts exactly the minimum width (design review D8): \|code - code after a 0.4 us start\| | at most 2 | 0 | LSB | ss_cold | 0 | 0 | drawn | met |
+| trim_margin | Trim code's distance from the nearer end of the range, at every corner point | at least 3 | 4 | codes | ss_cold temp=0 vdd=1.08 | 4 | 13 | drawn | met |
+| trim_margin_mm | Trim code's distance from the nearer end of the range, under mismatch | at least 3 | 13 | codes | tt temp=0 vdd=1.08 sample 2 | 13 | 14 | drawn | met |
+| comp_delay_extracted | Comparator delay on a 0.4 V/us ramp, extracted core, at the worst corner | at most 20 | 15.379 | ns | ss_cold temp=0 | 12.458 | 15.379 | extracted core alone | met |
 
-The same run's planted faults (patches in tests/cases/faults/, each applied to a copy): cmp_stage2_length (the comparator's second
-stage lengthened) is caught by comp_delay, and logic_sync_one_flop (the hold synchronizer cut to one
-flop) by logic_bench.
+The same run's planted faults (patches in tests/cases/faults/, each applied to a copy):
+bias_cmp_mirror_width (the bias block's comparator output written at a quarter of its size) is caught
+by comp_delay, logic_sync_one_flop (the hold synchronizer cut to one flop) by logic_bench, and
+layout_core_inn_via (a via stack on the reset switch's inn started one level too high in the core's
+layout script) by the core's LVS.
 
-Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Not in the table: the noise terms at ff_hot, 70 C are 0.312 mV (reset), 0.236 mV (integrating) and
+0.167 mV (comparator, its own delay 6.5 ns), with k = 1 + Cp/Cf = 1.650; the trim codes are 4, 13 and
+24 at ss_cold, tt and ff_hot; the minimum start width is 286 ns (startw at ss_cold); the extracted wiring
+on pd is 10.7 fF against the architecture's 3 fF budget (signoff extract, core). Rows not met, budgets
+missed, and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Set-up and the two commands
 
