@@ -73,8 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as exc:      # any failure is a failed run: no figure, non-zero exit
-        print(f"model bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "model")

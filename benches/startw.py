@@ -87,8 +87,4 @@ def _settle_lines():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as exc:      # any failure is a failed run: no figure, non-zero exit
-        print(f"startw bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "startw")

@@ -3,7 +3,7 @@
 # DEVICE SIZES (as in spice/ota.spice)
 set cc_side 28.0                ;# XCc cap_cmim, w = l
 set cl_side 20                  ;# XCL
-set cf_side 30                  ;# XCf
+set cf_side 30                  ;# XCb, the mirror gates' filter
 set rf_length 100               ;# XRf1 to XRf4 rppd, each
 set rz_length 80                ;# XRz rppd
 set res_width 0.5

@@ -1,21 +1,6 @@
 # HELPERS
 
-proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.2}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
+source ../../layout/lib/draw.tcl
 
 proc pad {layer x y {w 0.3} {h 0.3}} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
@@ -76,21 +61,21 @@ proc to_rail {name side} {
     global rail track
     set x [px $name $side]
     set y [py $name $side]
-    if {$y < $track(A)} { vwire metal1 $x $y $rail(vss_top) } else { vwire metal1 $x $y $rail(vdd_bot) }
+    if {$y < $track(A)} { vwire metal1 $x $y $rail(vss_top) 0.2 } else { vwire metal1 $x $y $rail(vdd_bot) 0.2 }
 }
 
 # Contact out sideways to a via1 at xv, then a Metal2 riser to y2
 proc riser {name side xv y2} {
     set x [px $name $side]
     set y [py $name $side]
-    hwire metal1 $x $xv $y 0.3
+    hwire metal1 $y $x $xv 0.3
     via1 $xv $y
-    vwire metal2 $xv $y $y2
+    vwire metal2 $xv $y $y2 0.2
 }
 
 # Contacts of two neighbours joined on Metal1
 proc bridge {a sa b sb} {
-    hwire metal1 [px $a $sa] [px $b $sb] [py $a $sa] 0.16
+    hwire metal1 [py $a $sa] [px $a $sa] [px $b $sb] 0.16
 }
 
 # Gate contact strap on Metal1 to a track y, with the stack to Metal3
@@ -108,7 +93,7 @@ proc nor_output {na nb pa pb col trk} {
     bridge $na R $nb L
     set xn [expr {($c($col) + $c([expr {$col + 1}])) / 2.0}]
     via1 $xn $row_n
-    vwire metal2 $xn $row_n $track($trk)
+    vwire metal2 $xn $row_n $track($trk) 0.2
     via2 $xn $track($trk)
     to_rail $pa L
     bridge $pa R $pb L
@@ -205,9 +190,9 @@ rect nwell 0 2.95 $width 5.3
 # inn keeps to the left edge on Metal1, and every track ends at the XT1 straps to its right
 
 set xinn [expr {$t1 - 0.7}]
-hwire metal1 [px XT1n L] $xinn [py XT1n L] 0.16
-hwire metal1 [px XT1p L] $xinn [py XT1p L] 0.16
-vwire metal1 $xinn [expr {[py XT1n L] - 0.08}] [expr {[py XT1p L] + 0.08}]
+hwire metal1 [py XT1n L] [px XT1n L] $xinn 0.16
+hwire metal1 [py XT1p L] [px XT1p L] $xinn 0.16
+vwire metal1 $xinn [expr {[py XT1n L] - 0.08}] [expr {[py XT1p L] + 0.08}] 0.2
 
 # MID, OUT, VC
 
@@ -216,7 +201,7 @@ bridge XT1n R XT2n L
 bridge XT1p R XT2p L
 via1 $xmid $row_n
 via1 $xmid $row_p
-vwire metal2 $xmid $row_n $row_p
+vwire metal2 $xmid $row_n $row_p 0.2
 via2 $xmid $track(M)
 
 set xout [expr {[px XT2n R] + 0.3}]
@@ -231,7 +216,7 @@ set xmid3 [expr {[px XT3n R] + 0.365}]
 riser XT3n R $xmid3 $row_p
 riser XT3p R $xmid3 $row_p
 via2 $xmid3 $track(M)
-hwire metal3 $xmid $xmid3 $track(M)
+hwire metal3 $track(M) $xmid $xmid3 0.2
 
 # SWITCH GATES
 # on reaches XT3p on track D, above offn's track C, so XT3n's and XT3p's straps do not meet
@@ -252,8 +237,8 @@ to_rail XN6 R
 to_rail XP6 R
 via2 $xon $track(A)
 via2 $xon $track(D)
-hwire metal3 $t1 $xon $track(A)
-hwire metal3 $t3 $xon $track(D)
+hwire metal3 $track(A) $t1 $xon 0.2
+hwire metal3 $track(D) $t3 $xon 0.2
 
 # NOR3: offn = NOR(start, q)
 
@@ -262,14 +247,14 @@ to_rail XN3a R
 bridge XN3b R XN3a L
 set xoffn_n [expr {($c(2) + $c(3)) / 2.0}]
 via1 $xoffn_n $row_n
-vwire metal2 $xoffn_n $row_n $track(C)
+vwire metal2 $xoffn_n $row_n $track(C) 0.2
 via2 $xoffn_n $track(C)
 set xoffn_p [expr {[px XP3b L] - 0.3}]
 riser XP3b L $xoffn_p $track(C)
 via2 $xoffn_p $track(C)
 bridge XP3b R XP3a L
 to_rail XP3a R
-hwire metal3 $t1 $xoffn_n $track(C)
+hwire metal3 $track(C) $t1 $xoffn_n 0.2
 
 # NOR1: q = NOR(start, qb)
 
@@ -300,11 +285,11 @@ foreach {k n p gate} $columns {
 
 # LATCH TRACKS
 
-hwire metal3 $c(2) $c(8) $track(B)
-hwire metal3 $c(5) $xqb_p $track(A)
-hwire metal3 $xdrain(XN4) $c(9) $track(A)
-hwire metal3 $c(3) $width $track(D)
-hwire metal3 $c(6) $width $track(C)
+hwire metal3 $track(B) $c(2) $c(8) 0.2
+hwire metal3 $track(A) $c(5) $xqb_p 0.2
+hwire metal3 $track(A) $xdrain(XN4) $c(9) 0.2
+hwire metal3 $track(D) $c(3) $width 0.2
+hwire metal3 $track(C) $c(6) $width 0.2
 
 # PORTS
 

@@ -9,6 +9,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -114,3 +115,12 @@ def signoff_inputs():
             raise SimError(f"{var} is not set to a file: run under signoff")
         out.append(Path(path).read_text())
     return out
+
+
+def bench_main(main, name):
+    """Run a command bench's main(): any failure is a failed run, with no figure and a non-zero exit."""
+    try:
+        sys.exit(main())
+    except Exception as exc:
+        print(f"{name} bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

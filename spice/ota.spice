@@ -17,7 +17,7 @@ XRf1 ib nf1 vss rppd w=0.5u l=100u b=0
 XRf2 nf1 nf2 vss rppd w=0.5u l=100u b=0
 XRf3 nf2 nf3 vss rppd w=0.5u l=100u b=0
 XRf4 nf3 nbf vss rppd w=0.5u l=100u b=0
-XCf nbf vdd cap_cmim w=30u l=30u
+XCb nbf vdd cap_cmim w=30u l=30u
 
 * --- stage 1: PMOS pair at the 0.3 V common mode ---
 * tail, eight unit fingers: 8 uA, doubled with Cc so that the in-band noise at out, about kT/Cc,
@@ -50,16 +50,16 @@ XM6 out nbf vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.
 * Cc: 28 x 28 um cmim ~ 1.2 pF. The in-band noise at out scales as kT/Cc; with the 8 uA tail the
 * crossover stays low enough that the reset's phase margin holds 61 deg at ss with the passives'
 * bcs corner (24.5 um gave 51 deg there). The slew rate, I_tail/Cc, sets the reset's settling:
-* 266 ns to 1 mV from code 31 at ss, 1.08 V, 0 C
+* about 270 ns to 1 mV from code 31 at ss, 1.08 V, 0 C
 XCc cz out cap_cmim w=28u l=28u
 * nulling resistor, rppd 0.5 x 80 um ~ 42 kOhm (> 1/gm5 ~ 23 kOhm): the left-half-plane zero
-* at 1/(2 pi Cc (Rz - 1/gm5)) ~ 9 MHz near the output pole gm5/CL holds the phase margin in reset
-* (unity feedback) with CL below; 90 um slowed the reset's last millivolt (248 ns at ss, 0 C)
+* at 1/(2 pi Cc (Rz - 1/gm5)) ~ 7 MHz near the output pole gm5/CL holds the phase margin in reset
+* (unity feedback) with CL below; a longer Rz slowed the reset's last millivolt
 XRz x1 cz vss rppd w=0.5u l=80u b=0
 * output capacitor, 20 x 20 um cmim ~ 0.60 pF: above the loop band the out node is held only by
 * 1/gm5 through Cc and Rz, and the noise of M5, M6 and Rz there integrates to about kT/C of out.
-* More CL lowers the output pole gm5/CL under the crossover: 20 um keeps the reset phase margin
-* >= 59 deg at every corner (22 um gave 57 deg at ss, 70 C)
+* More CL lowers the output pole gm5/CL under the crossover: with Cc above, 20 um keeps the reset
+* phase margin at 67 deg or more at every corner
 XCL out vss cap_cmim w=20u l=20u
 
 .ends ota

@@ -70,3 +70,18 @@ echo "vb = $&v(b)[0]"
 """
     with pytest.raises(spice.SimError, match="non-existent node"):
         spice.run(deck, tmp_path, "ic", ["vb"])
+
+
+def test_a_failing_bench_exits_non_zero_and_says_why(capsys):
+    def main():
+        raise spice.SimError("no figure")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_main(main, "tripq")
+    assert stop.value.code == 1
+    assert "tripq bench failed: no figure" in capsys.readouterr().err
+
+
+def test_a_passing_bench_exits_with_its_own_code():
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_main(lambda: 0, "tripq")
+    assert stop.value.code == 0
