@@ -142,7 +142,7 @@ Second round: the landed design
        the code rule, every conversion of a point on one die, at a 5 ns largest step chosen against a
        2 ns reference.
      - make stepcheck (within 0.004 % of the reference at every corner); .ci/run prints wall and CPU
-       time: 1372 s and 7844 s in a fresh clone on 8 cores, with the drawn core (budgets 1800 s and
+       time: 1465 s and 8468 s in a fresh clone on 8 cores, with the drawn core (budgets 1800 s and
        9000 s).
    * - D2
      - serious

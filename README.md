@@ -24,8 +24,8 @@ which are not drawn. The logic rows come from the quantizer RTL in Icarus and fr
 routed by ORFS at its own slow and fast Liberty corners (signoff labels them tt).
 
 The run that made every figure: CI's `signoff run` on each configuration, from `.ci/run` in a fresh
-clone with an empty HOME, on 2026-12-23 at commit d364a38 (verdicts: core SIGNOFF PASS, phologq
-SIGNOFF OPEN, with the one miss on the pending list; CI wall time 1372 s on 8 cores, CPU time 7844 s).
+clone with an empty HOME, on 2026-12-23 at commit 9bd5290 (verdicts: core SIGNOFF PASS, phologq
+SIGNOFF OPEN, with the one miss on the pending list; CI wall time 1465 s on 8 cores, CPU time 8468 s).
 The table is that run's own tables (build/signoff/phologq/spec and build/signoff/core/spec), with the
 row keys and the source column added.
 
@@ -52,7 +52,7 @@ row keys and the source column added.
 | flow_hold | Quantizer hold slack, slow and fast corners, 5% derate | at least 0 | 0.1029 | ns | tt | 0.1029 | 0.1029 | routed quantizer (ORFS) | met |
 | flow_violations | Routing, antenna and DRC violations of the routed quantizer | at most 0 | 9 |  | tt | 9 | 9 | routed quantizer (ORFS) | missed (pending) |
 | code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | drawn | met |
-| start_width | A conversion after a trip at code 31 whose start lasts exactly the minimum width (design review D8): \|code - code after a 0.4 us start\| | at most 2 | 0 | LSB | ss_cold | 0 | 0 | drawn | met |
+| start_width | A conversion after a trip at code 31 whose start lasts exactly the minimum width (design review D8): \|code - code after a 0.4 us start\| | at most 2 | 0 | LSB | ss_cold temp=0 | 0 | 0 | drawn | met |
 | trim_margin | Trim code's distance from the nearer end of the range, at every corner point | at least 3 | 4 | codes | ss_cold temp=0 vdd=1.08 | 4 | 13 | drawn | met |
 | trim_margin_mm | Trim code's distance from the nearer end of the range, under mismatch | at least 3 | 13 | codes | tt temp=0 vdd=1.08 sample 2 | 13 | 14 | drawn | met |
 | comp_delay_extracted | Comparator delay on a 0.4 V/us ramp, extracted core, at the worst corner | at most 20 | 15.379 | ns | ss_cold temp=0 | 12.458 | 15.379 | extracted core alone | met |

@@ -61,11 +61,13 @@ core (2026-12-23), where each figure says whether it comes from the schematic or
   no figure at ss_cold 0 C (the 10 ms copy never started), so the row fails there. On the way: a
   thin-oxide pull-up with its gate at vss drew 0.55 uA once running, and a thick-oxide one 10 um long
   105 nA at ff; 20 um long gives 52 to 58 nA.
-- **Minimum start width.** At ss_cold, code 31, 40 nA, out settles to 1 mV 192 ns after hold rises
-  and the comparator's delay is 11.7 ns, so start must last at least 204 ns at 80.8 MHz and 210 ns
-  (two periods) at 9.51 MHz (signoff sim startw, schematic of every cell). A conversion at 4 nA after
-  a start of exactly that width, launched at the trip, reads the same code as one after a 0.4 us
-  start, its trip 0.15 % later: the start_width row.
+- **Minimum start width.** At ss_cold, code 31, 40 nA, out settled to 1 mV 192 ns after hold rose
+  and the comparator's delay was 11.7 ns in the first cut's schematics, so start had to last 204 ns
+  at 80.8 MHz and 210 ns (two periods) at 9.51 MHz (signoff sim startw). A conversion at 4 nA after a
+  start of exactly that width, launched at the trip, reads the same code as one after a 0.4 us
+  start, its trip 0.15 % later: the start_width row. With the drawn cells and the 1.2 pF Miller
+  capacitor the reset settles in 271 ns and the comparator decides in 15.5 ns at 0 C, so the width
+  is 286 ns (244 ns at 70 C), three periods at 9.51 MHz; the trip moves 0.10 % (signoff sim startw).
 - **Noise row closed (attempts).** Every figure is at ff_hot, 70 C, reset / integrating / comparator
   = sum in mV, on the noise bench as it now stands unless said. Attempts 2 to 9 ran on a private copy
   of the schematic with the comparator's and reset switch's wire-load estimates already gone
