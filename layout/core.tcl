@@ -51,9 +51,9 @@ set y_vc [expr {$y_cells + 8.92}]       ;# the ota's inp
 set y_out_ota [expr {$y_cells + 0.8}]   ;# the ota's out
 set y_out_track 2.75
 set y_trip_track 0.6
-set x_start 0.6
-set x_hold 1.3
 set x_trip 2.0
+set x_vc 6.0                    ;# vc's entry from the bottom edge
+set y_start [expr {$y_reset + 3.1}]
 
 # Reset cell pins, mirrored: x = x_reset + 18.7 - x_cell
 proc reset_x {x_cell} { expr {$::x_reset + 18.7 - $x_cell} }
@@ -120,9 +120,16 @@ vwire metal2 $x_inn $y_inn_via $y_pd
 stack $x_inn $y_pd 2 3
 
 # VC
+# Up from the bottom edge, right of trip's riser and clear of start and hold, which leave by the
+# left edge. Where it passes under the trip track, trip hops to Metal4 over a Metal3 vss shield.
 
-rect metal2 0 [expr {$y_vc - 0.12}] [expr {$x_ota + 0.5}] [expr {$y_vc + 0.12}]
+vwire metal2 $x_vc 0 [expr {$y_vc + 0.12}]
+rect metal2 [expr {$x_vc - 0.15}] [expr {$y_vc - 0.12}] [expr {$x_ota + 0.5}] [expr {$y_vc + 0.12}]
 vwire metal2 $x_rst_vc $y_vc $y_rst_row_n 0.2
+
+rect metal3 [expr {$x_vc - 1.4}] 0 [expr {$x_vc + 1.4}] 1.3
+rect metal3 [expr {$x_vc + 0.75}] 1.3 [expr {$x_vc + 1.25}] 2.15
+stack [expr {$x_vc + 1.0}] 1.95 1 3
 
 # OUT
 # A Metal4 riser in the gap joins Cf's bottom plate, the switch, the ota's out and the bottom
@@ -167,27 +174,28 @@ stack $x_ib_cmp $y_ib_cmp 1 2
 vwire metal2 $x_ib_cmp $y_ib_cmp $height
 
 # START, TRIP, HOLD
-# Down the left edge to pins on the bottom edge; trip returns from the comparator under the
-# vss rail.
+# start and hold leave by the left edge, above vc; trip returns from the comparator under the vss
+# rail and up the left edge to the latch.
 
-hwire metal3 [expr {$y_reset + 3.1}] [expr {$x_start - 0.15}] [expr {$x_reset + 0.3}] 0.2
-vwire metal3 $x_start 0 [expr {$y_reset + 3.2}]
+hwire metal3 $y_start 0 [expr {$x_reset + 0.3}] 0.2
 
 hwire metal3 [expr {$y_reset + 2.6}] [expr {$x_trip - 0.15}] [expr {$x_reset + 0.3}] 0.2
 vwire metal3 $x_trip 0 [expr {$y_reset + 2.7}]
 
 set y_hold [expr {$y_reset - 0.5}]
 vwire metal2 $x_rst_hold $y_hold $y_rst_row_n 0.2
-hwire metal2 $y_hold [expr {$x_hold - 0.15}] [expr {$x_rst_hold + 0.1}]
-stack $x_hold $y_hold 2 3
-vwire metal3 $x_hold 0 $y_hold
+hwire metal2 $y_hold 0 [expr {$x_rst_hold + 0.1}]
 
 set x_trip_right [expr {$x_cmp + 40.2}]
 set y_cmp_trip [expr {$y_cells + 3.15}]
 hwire metal2 $y_cmp_trip [expr {$x_cmp + 38.75}] [expr {$x_trip_right + 0.15}]
 stack $x_trip_right $y_cmp_trip 2 3
 vwire metal3 $x_trip_right [expr {$y_trip_track - 0.15}] $y_cmp_trip
-hwire metal3 $y_trip_track [expr {$x_trip - 0.15}] [expr {$x_trip_right + 0.15}]
+hwire metal3 $y_trip_track [expr {$x_trip - 0.15}] [expr {$x_vc - 2.0}]
+hwire metal3 $y_trip_track [expr {$x_vc + 2.0}] [expr {$x_trip_right + 0.15}]
+hwire metal4 $y_trip_track [expr {$x_vc - 2.0}] [expr {$x_vc + 2.0}]
+stack [expr {$x_vc - 2.0}] $y_trip_track 3 4
+stack [expr {$x_vc + 2.0}] $y_trip_track 3 4
 
 # PORTS
 
@@ -195,12 +203,12 @@ pin vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
 pin vss 2 metal1 0 1.5 $width $y_cells
 pin ib_ota 3 metal2 [expr {$x_ib_ota - 0.15}] [expr {$height - 0.5}] [expr {$x_ib_ota + 0.15}] $height
 pin ib_cmp 4 metal2 [expr {$x_ib_cmp - 0.15}] [expr {$height - 0.5}] [expr {$x_ib_cmp + 0.15}] $height
-pin vc 5 metal2 0 [expr {$y_vc - 0.12}] 0.5 [expr {$y_vc + 0.12}]
+pin vc 5 metal2 [expr {$x_vc - 0.15}] 0 [expr {$x_vc + 0.15}] 0.5
 pin vref 6 metal2 [expr {$x_vref - 0.15}] [expr {$height - 0.5}] [expr {$x_vref + 0.15}] $height
 pin pd 7 metal6 [expr {$x_cf - 0.9}] [expr {$height - 0.5}] [expr {$x_cf + 0.9}] $height
-pin start 8 metal3 [expr {$x_start - 0.15}] 0 [expr {$x_start + 0.15}] 0.5
+pin start 8 metal3 0 [expr {$y_start - 0.1}] 0.5 [expr {$y_start + 0.1}]
 pin trip 9 metal3 [expr {$x_trip - 0.15}] 0 [expr {$x_trip + 0.15}] 0.5
-pin hold 10 metal3 [expr {$x_hold - 0.15}] 0 [expr {$x_hold + 0.15}] 0.5
+pin hold 10 metal2 0 [expr {$y_hold - 0.15}] 0.5 [expr {$y_hold + 0.15}]
 # out is labelled for probes after extraction, not a port
 pin out 0 metal4 60.0 [expr {$y_out_track - 0.2}] 60.5 [expr {$y_out_track + 0.2}]
 
