@@ -18,18 +18,6 @@ I_AFTER = 4e-9
 T_REF = 0.4e-6        # s, the reset that every other conversion begins with
 BAND = 1e-3           # V, settled
 
-SETTLE = [
-    "meas tran tx when dd=0 rise=1 from=$&t_hold_from",
-    "meas tran vfin avg v(xch.xcore.out) from=$&t_fin_a to=$&t_fin_b",
-    f"let outside = abs(v(xch.xcore.out) - vfin) gt {BAND}",
-    "let after = time gt t_hold",
-    "let tlast = vecmax(time * outside * after)",
-    "let settle = (tlast - t_hold) * 1e9",
-    "let dly = (t_hold - tx) * 1e9",
-    'echo "settle_ns = $&settle"',
-    'echo "delay_ns = $&dly"',
-]
-
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
@@ -40,7 +28,7 @@ def main():
     # trip at 40 nA, reset held by hold
     first = conversion.run(folder, "trip", header, netlist, i_pd=I_TRIP, t_max=2.5e-6,
                            stop_at_trip=False, figures=["settle_ns", "delay_ns"],
-                           measures=_settle_lines(), **common)
+                           measures=_settle_lines(conversion.core_node(netlist, "out")), **common)
     settle, delay = first.extra["settle_ns"], first.extra["delay_ns"]
     if not (0 < settle < 1000 and 0 < delay < 100):
         raise spice.SimError(f"settling {settle} ns or delay {delay} ns makes no sense")
@@ -73,12 +61,21 @@ def main():
     return 0
 
 
-def _settle_lines():
+def _settle_lines(out):
     """Settling of out after hold and the comparator's delay, in the first run's own control block."""
-    return ["let dd = v(xch.xcore.out) - v(xch.vref)",
+    return [f"let dd = v(xch.{out}) - v(xch.vref)",
             "let t_hold_from = t_hold - 100e-9",
             "let t_fin_a = t_hold + 1.1e-6",
-            "let t_fin_b = t_hold + 1.2e-6"] + SETTLE
+            "let t_fin_b = t_hold + 1.2e-6",
+            "meas tran tx when dd=0 rise=1 from=$&t_hold_from",
+            f"meas tran vfin avg v(xch.{out}) from=$&t_fin_a to=$&t_fin_b",
+            f"let outside = abs(v(xch.{out}) - vfin) gt {BAND}",
+            "let after = time gt t_hold",
+            "let tlast = vecmax(time * outside * after)",
+            "let settle = (tlast - t_hold) * 1e9",
+            "let dly = (t_hold - tx) * 1e9",
+            'echo "settle_ns = $&settle"',
+            'echo "delay_ns = $&dly"']
 
 
 if __name__ == "__main__":

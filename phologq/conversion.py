@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F_PRI = 9.51e6                 # Hz, primary clock at base exposure
 T_LEAD = 0.4e-6                # s, reset before the exposure (the bias and DAC start at the op point)
 Q_MAX = 56e-15                 # C, the largest trip charge a run allows for: code 31 at cap wcs, +10 %
-LEVELS = ("core.spice", "channel.spice")   # levels above the leaf cells, included by path
+LEVELS = ("dac", "core", "channel")   # levels above the leaf cells, lowest first
 VVP = "phologq_logic.vvp"      # the quantizer compiled for ivlng, in each run folder (lower case)
 
 # Keep the largest step under the comparator's decision (3.6 to 10 ns), so that the step control
@@ -124,6 +125,7 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
     # options, logic and analysis
     if tstep is None:
         tstep = TSTEP if logic else ANALOG_TSTEP
+    out = "xch." + core_node(netlist, "out")
     watch = " v(xch.trip)" if watch_trip else ""
     lines += [
         "* rshunt: 1e15 Ohm from every node to ground (0.3 fA at pd, 1e-4 of the 3.4 pA low end), without",
@@ -143,7 +145,7 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
             f"stop when v(done) > {0.9 * vdd:.6g}",
         ]
     else:
-        lines += [".control", "save v(hold) v(vdd) v(xch.xcore.out) v(xch.vref)" + watch]
+        lines += [".control", f"save v(hold) v(vdd) v({out}) v(xch.vref)" + watch]
         if restart_at is None and stop_at_trip:
             lines.append(f"stop when v(hold) > {0.9 * vdd:.6g}")
     lines += [
@@ -176,11 +178,29 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
 def levels(netlist):
     """.include lines for the levels above the leaf cells that the netlist does not define.
 
-    A drawn core comes in the netlist as its extraction, so it is not included again.
+    A drawn level comes in the netlist as its extraction, which stands for the levels below it, so
+    nothing is included under a defined channel. Under signoff ($SIGNOFF_NETLIST set) a missing level
+    raises spice.SimError, since its schematic would leave the drawn wiring out of a figure that
+    claims the extraction.
     """
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE))
-    return [f".include {ROOT / 'spice' / name}" for name in LEVELS
-            if name.split(".")[0] not in {d.lower() for d in defined}]
+    defined = {d.lower() for d in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE)}
+    if "channel" in defined:
+        return []
+    missing = [name for name in LEVELS if name not in defined]
+    if missing and os.environ.get("SIGNOFF_NETLIST"):
+        raise spice.SimError(f"signoff's netlist defines no {', '.join(missing)}: list the channel among "
+                             "the bench's cells")
+    return [f".include {ROOT / 'spice' / name}.spice" for name in missing]
+
+
+def core_node(netlist, name):
+    """A net of the core as seen from the channel: xcore.NAME in the schematic, xcore_NAME once the
+    channel is extracted flat."""
+    m = re.search(r"^\s*\.subckt\s+channel\b(.*?)^\s*\.ends", netlist,
+                  re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if m and not re.search(r"^\s*xcore\s", m.group(1), re.IGNORECASE | re.MULTILINE):
+        return f"xcore_{name}"
+    return f"xcore.{name}"
 
 
 def prepare(folder):

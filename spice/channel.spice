@@ -5,10 +5,4 @@ Xbias vdd vss ib_ota ib_cmp bias
 * vc 0.300 V, vref 0.704 V + (code - 16) x 3.9 mV, t4 the most significant trim pin
 Xdac vdd vss vrefin t0 t1 t2 t3 t4 vc vref dac
 Xcore vdd vss ib_ota ib_cmp vc vref pd start trip hold core
-
-* wire load estimates across the macro
-Cw_ibo ib_ota vss 3f
-Cw_ibc ib_cmp vss 3f
-Cw_vc vc vss 5f
-Cw_vref vref vss 5f
 .ends channel

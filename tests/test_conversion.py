@@ -115,3 +115,37 @@ def test_typical_header_carries_signoffs_simulator_options():
     opts = convert.sim_options()
     assert "chgtol=1e-15" in opts and "method=gear" in opts
     assert f".option {opts}\n" in convert.tt_header()
+
+
+FLAT_CHANNEL = (".subckt channel vdd vss vrefin pd start t0 t1 t2 t3 t4 hold\n"
+                "X0 pd xcore_out cap_cmim l=8.1u w=8.1u\n.ends\n")
+SCHEMATIC_CELLS = ".subckt core vdd vss\nXota vdd vss ota\n.ends\n.subckt bias vdd vss\n.ends\n"
+
+
+def test_levels_of_the_schematic_are_included(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    lines = conversion.levels(SCHEMATIC_CELLS)
+    assert [line.rsplit("/", 1)[1] for line in lines] == ["dac.spice", "channel.spice"]
+
+
+def test_an_extracted_channel_needs_no_level(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/any/cells.spice")
+    assert conversion.levels(FLAT_CHANNEL) == []
+
+
+def test_under_signoff_a_missing_level_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/any/cells.spice")
+    with pytest.raises(conversion.spice.SimError, match="dac, channel"):
+        conversion.levels(SCHEMATIC_CELLS)
+    with pytest.raises(conversion.spice.SimError, match="channel"):
+        conversion.deck(HEADER, SCHEMATIC_CELLS, vdd=1.2, i_pd=4e-9, code=16)
+
+
+def test_core_nets_follow_the_channels_extraction(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert conversion.core_node(SCHEMATIC_CELLS, "out") == "xcore.out"
+    assert conversion.core_node(FLAT_CHANNEL, "out") == "xcore_out"
+    hierarchical = FLAT_CHANNEL.replace("X0 pd", "Xcore vdd vss core\nX0 pd")
+    assert conversion.core_node(hierarchical, "out") == "xcore.out"
+    assert "v(xch.xcore_out)" in conversion.deck(HEADER, FLAT_CHANNEL, vdd=1.2, i_pd=4e-9, code=16,
+                                                 logic=False)
