@@ -5,6 +5,7 @@ snap internal
 # HELPERS
 
 source ../../layout/lib/draw.tcl
+source ../../layout/lib/route.tcl
 
 proc via {cut lower upper x y} {
     rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -18,20 +19,6 @@ proc via12 {x y} {
     via1 $x $y
     via2 $x $y
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Via stack from metal level low to level high (6 is TopMetal1), centred on x y.
-proc stack {x y low high} {
-    set metal_half {0 0.15 0.2 0.2 0.2 0.5 0.9}
-    set cut_half {0 0.1 0.1 0.1 0.1 0.4}
-    for {set level $low} {$level <= $high} {incr level} {
-        set half [lindex $metal_half $level]
-        rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        set half [lindex $cut_half $level]
-        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
 }
 
 # Place a generated device with the lower left corner of its bounding box at (x, y).

@@ -4,30 +4,7 @@ snap internal
 # HELPERS
 
 source ../../layout/lib/draw.tcl
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Via stack from metal level low to level high (6 is TopMetal1), centred on x y. Pads on Metal2
-# to Metal4 are 0.4 um square, so that a pad alone has its minimum area.
-proc stack {x y low high} {
-    set metal_half {0 0.15 0.2 0.2 0.2 0.5 0.9}
-    set cut_half {0 0.1 0.1 0.1 0.1 0.4}
-    for {set level $low} {$level <= $high} {incr level} {
-        pad metal$level $x $y [lindex $metal_half $level]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        pad via$level $x $y [lindex $cut_half $level]
-    }
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    label $name c $layer
-    if {$index > 0} { port make $index }
-}
+source ../../layout/lib/route.tcl
 
 # FLOORPLAN
 # Cells sit on the vss rail at y_cells. The reset cell is mirrored so that its switch faces the
@@ -199,18 +176,18 @@ stack [expr {$x_vc + 2.0}] $y_trip_track 3 4
 
 # PORTS
 
-pin vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
-pin vss 2 metal1 0 1.5 $width $y_cells
-pin ib_ota 3 metal2 [expr {$x_ib_ota - 0.15}] [expr {$height - 0.5}] [expr {$x_ib_ota + 0.15}] $height
-pin ib_cmp 4 metal2 [expr {$x_ib_cmp - 0.15}] [expr {$height - 0.5}] [expr {$x_ib_cmp + 0.15}] $height
-pin vc 5 metal2 [expr {$x_vc - 0.15}] 0 [expr {$x_vc + 0.15}] 0.5
-pin vref 6 metal2 [expr {$x_vref - 0.15}] [expr {$height - 0.5}] [expr {$x_vref + 0.15}] $height
-pin pd 7 metal6 [expr {$x_cf - 0.9}] [expr {$height - 0.5}] [expr {$x_cf + 0.9}] $height
-pin start 8 metal3 0 [expr {$y_start - 0.1}] 0.5 [expr {$y_start + 0.1}]
-pin trip 9 metal3 [expr {$x_trip - 0.15}] 0 [expr {$x_trip + 0.15}] 0.5
-pin hold 10 metal2 0 [expr {$y_hold - 0.15}] 0.5 [expr {$y_hold + 0.15}]
+label_pin vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
+label_pin vss 2 metal1 0 1.5 $width $y_cells
+label_pin ib_ota 3 metal2 [expr {$x_ib_ota - 0.15}] [expr {$height - 0.5}] [expr {$x_ib_ota + 0.15}] $height
+label_pin ib_cmp 4 metal2 [expr {$x_ib_cmp - 0.15}] [expr {$height - 0.5}] [expr {$x_ib_cmp + 0.15}] $height
+label_pin vc 5 metal2 [expr {$x_vc - 0.15}] 0 [expr {$x_vc + 0.15}] 0.5
+label_pin vref 6 metal2 [expr {$x_vref - 0.15}] [expr {$height - 0.5}] [expr {$x_vref + 0.15}] $height
+label_pin pd 7 metal6 [expr {$x_cf - 0.9}] [expr {$height - 0.5}] [expr {$x_cf + 0.9}] $height
+label_pin start 8 metal3 0 [expr {$y_start - 0.1}] 0.5 [expr {$y_start + 0.1}]
+label_pin trip 9 metal3 [expr {$x_trip - 0.15}] 0 [expr {$x_trip + 0.15}] 0.5
+label_pin hold 10 metal2 0 [expr {$y_hold - 0.15}] 0.5 [expr {$y_hold + 0.15}]
 # out is labelled for probes after extraction, not a port
-pin out 0 metal4 60.0 [expr {$y_out_track - 0.2}] 60.5 [expr {$y_out_track + 0.2}]
+label_pin out 0 metal4 60.0 [expr {$y_out_track - 0.2}] 60.5 [expr {$y_out_track + 0.2}]
 
 # SAVE
 
