@@ -75,10 +75,12 @@ convert:
 bench: rtl layout
 	signoff sim signoff/phologq.toml $(BENCH) --corner $(CORNER)
 
-# the model's long records at tt and ss_cold: the full response 3.4 pA-40 nA, the two-exposure span,
-# and model against transistors at 34 pA, 400 pA, 4 nA, 40 nA and, at 8.5 x F_pri, 340 nA
+# the model's long records at tt, ss_cold and ff_hot: the full response 3.4 pA-40 nA, the two-exposure
+# span with its part within +-2 LSB of ideal, and model against transistors (codes, trip times and
+# their difference) at 34 pA, 400 pA, 4 nA, 40 nA and, at 8.5 x F_pri, 170 nA and 340 nA; three
+# ngspice runs at a time
 records: rtl
-	$(PYTHON) -m phologq.records --transistors --corners tt,ss_cold
+	$(PYTHON) -m phologq.records --transistors --corners tt,ss_cold,ff_hot --workers 3
 
 # the datasheet's curves from the records above and the last signoff run (make test), and the
 # layout picture

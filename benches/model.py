@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from phologq import conversion, model, spice  # noqa: E402
 
 # Stimulus: the production trim at 27 C and 1.2 V through the trim pins of the macro alone, then
-# five short block runs at the trimmed code for the model's parameters, and one 4 nA conversion at
+# six short block runs at the trimmed code for the model's parameters, and one 4 nA conversion at
 # the corner's own supply and temperature (F_pri = 9.51 MHz), the code read from the d pins. Load: as
 # in the channel bench (the logic's inputs, the photodiode of 50 fF and 10 TOhm).
 

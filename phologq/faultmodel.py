@@ -118,7 +118,7 @@ def main(argv=None):
     lines = [f"planted fault {patch.stem}: the model's figures, clean and patched",
              f"model (phologq/model.py), parameters from the block runs on the cells' schematics at tt, "
              f"{VDD} V, {TEMP:g} C, trim code {TRIM_CODE}; written by phologq/faultmodel.py",
-             "t_lag is the small-slope lag (1 + Cp/Cf) / omega_u; code_340n_short is read at "
+             "t_lag is the small-slope lag (1 + Cp/Cf) / omega_u + t_x; code_340n_short is read at "
              "8.5 x F_pri, the other codes at F_pri", ""]
     failed = False
     try:

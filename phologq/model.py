@@ -9,8 +9,8 @@ from phologq.nk_table import BETA, TOTAL_PERIODS
 #
 #   t_trip = (Q_trip + Q_inj + q_n) / (I - I_leak) + t_d + t_lag
 #   Q_trip = Cf (Vref - Vc - V_os)
-#   t_lag  = (1 + Cp/Cf) / omega_u                       small slope s
-#   t_lag  = (1 + Cp/Cf) / omega_u * atanh(x) / x,       x = s / SR, large signal
+#   t_lag  = tau = (1 + Cp/Cf) / omega_u + t_x           small slope s
+#   t_lag  = tau * atanh(x) / x,   x = s / SR,           large signal
 #   I_leak = I_sw - Vc / R_pd
 #   D      = code_of_time(t_start + t_trip, 1 / F_pri)
 #
@@ -20,12 +20,20 @@ from phologq.nk_table import BETA, TOTAL_PERIODS
 # photodiode's shunt current Vc/R_pd adds to it. t_d(s) = t_d (s_d/s)^p runs from out = Vref +
 # V_os,cmp to hold, with its own exponent above s_d.
 #
+# t_x is the integrator's lag that the open-loop figures leave out, measured on a 40 nA ramp. A
+# ramp's lag is set by the first stage's gm/Cc, while omega_u is where the open-loop gain crosses
+# unity, lifted above gm/Cc by the left-half-plane zero of Rz and Cc. And Cp is measured with vc
+# moving, where the input pair's gate-source capacitance rides on the tail, while the photocurrent
+# drives pd against a fixed vc and loads that capacitance too.
+#
 # On a steep ramp the input pair must steer Cc s of its tail into the Miller capacitor. A pair in
-# weak inversion gives I_out = I_tail tanh(v_id / 2 n U_T), so
-#   d(out)/dt = SR tanh(omega_u v_id / SR),   (Cf + Cp) d(v_id)/dt = (I - I_leak) - Cf d(out)/dt
-# with SR = I_tail / Cc. A settled ramp lags by (1 + Cp/Cf) v_id / s, v_id = (SR/omega_u) atanh(s/SR).
-# Where the trip comes before the lag has settled, or s >= SR and out slews, the trip time comes
-# from the two equations, stepped. SR is fitted to the ramp time of the block run at 340 nA.
+# weak inversion gives I_out = I_tail tanh(v_id / 2 n U_T), so with w = (gm/Cc) v_id
+#   d(out)/dt = SR tanh(w / SR),   tau dw/dt = (I - I_leak)/Cf - d(out)/dt
+# with SR = I_tail / Cc for the pair alone. A settled ramp lags by w/s = tau atanh(s/SR) / (s/SR).
+# Where the trip comes before the lag has settled, or s >= SR and out slews, the trip time comes from
+# the two equations, stepped. tau and SR are fitted in turn to the ramp times of the block runs at
+# 40 nA and 340 nA. The fitted SR lies under I_tail / Cc, because out's second stage must also turn
+# M5 off and charge CL on a steep ramp.
 #
 # q_n (rms) is reset kT/C on pd, kT (Cf + Cp), with the integrating noise at the comparator input
 # times Cf. Only the records use it; the code itself takes q_n = 0. The lookup table's rounding is
@@ -47,6 +55,7 @@ class Params:
     i_sw: float = 0.0         # A, switch leakage into pd
     r_pd: float = math.inf    # Ohm, photodiode shunt from pd to ground
     omega_u: float = math.inf  # rad/s, the OTA's unity-gain frequency
+    t_x: float = 0.0          # s, the integrator's lag beyond (1 + Cp/Cf)/omega_u
     t_d: float = 0.0          # s, comparator delay to hold at slope s_d
     s_d: float = 0.4e6        # V/s, the slope at which t_d was measured
     p_d: float = 0.0          # exponent of t_d(s) = t_d (s_d/s)^p_d, for s <= s_d
@@ -69,6 +78,8 @@ class Params:
         for name in ("cp", "t_d", "t_start", "q_n"):
             if getattr(self, name) < 0:
                 raise ValueError(f"model parameter {name} must not be negative: {getattr(self, name)!r}")
+        if tau(self) < 0:
+            raise ValueError(f"the integrator's lag must not be negative: t_x {self.t_x!r} s")
         if not self.vref - self.vc - self.v_os > 0:
             raise ValueError(f"no trip charge: Vref {self.vref} V, Vc {self.vc} V, V_os {self.v_os} V")
 
@@ -90,16 +101,20 @@ def i_leak(p):
     return p.i_sw - p.vc / p.r_pd
 
 
+def tau(p):
+    """The integrator's lag on a slow ramp: (1 + Cp/Cf) / omega_u + t_x."""
+    return (1.0 + p.cp / p.cf) / p.omega_u + p.t_x
+
+
 def t_lag(p, s=0.0):
-    """The integrator's lag behind a ramp of slope s: (1 + Cp/Cf) / omega_u times atanh(x) / x,
-    x = s / SR; infinite at s >= SR."""
-    linear = (1.0 + p.cp / p.cf) / p.omega_u
+    """The integrator's lag behind a ramp of slope s: tau times atanh(x) / x, x = s / SR; infinite at
+    s >= SR."""
     x = s / p.sr
     if x <= 0:
-        return linear
+        return tau(p)
     if x >= 1:
         return math.inf
-    return linear * math.atanh(x) / x
+    return tau(p) * math.atanh(x) / x
 
 
 def sr_from_ramp(t_meas, u_trip, s, p):
@@ -117,6 +132,26 @@ def sr_from_ramp(t_meas, u_trip, s, p):
         else:
             hi = mid
     return math.sqrt(lo * hi)
+
+
+def t_x_from_ramp(t_meas, u_trip, s, p):
+    """The t_x at which out rises by u_trip on slope s in the measured time t_meas, by bisection in
+    tau from 0 to t_meas."""
+    open_loop = tau(replace(p, t_x=0.0))
+
+    def time_at(lag):
+        return ramp_time(u_trip, s, replace(p, t_x=lag - open_loop))
+
+    if time_at(0.0) > t_meas:
+        raise ValueError(f"out rose by {u_trip:.4g} V in {t_meas:.4g} s, sooner than its slope allows")
+    lo, hi = 0.0, t_meas
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if time_at(mid) > t_meas:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi) - open_loop
 
 
 def slope(i, p):
@@ -146,28 +181,29 @@ def t_trip(i, p, q_n=0.0):
 def ramp_time(u_trip, s, p):
     """Time from release for out to rise by u_trip on a photocurrent slope s: Q/I + t_lag(s) once
     the lag has settled (50 time constants), else the integrator's two equations, stepped."""
-    tau = t_lag(p)
+    lag = tau(p)
     x = s / p.sr
-    if x < 0.5 and u_trip / s > 50 * tau / (1 - x * x):
+    if lag == 0:
+        return u_trip / min(s, p.sr)
+    if x < 0.5 and u_trip / s > 50 * lag / (1 - x * x):
         return u_trip / s + t_lag(p, s)
-    k = 1.0 + p.cp / p.cf
-    dt = tau / 40
-    t = u = v = 0.0
+    dt = lag / 40
+    t = u = w = 0.0
 
-    def rates(v):
-        du = p.omega_u * v if math.isinf(p.sr) else p.sr * math.tanh(p.omega_u * v / p.sr)
-        return du, (s - du) / k
+    def rates(w):
+        du = w if math.isinf(p.sr) else p.sr * math.tanh(w / p.sr)
+        return du, (s - du) / lag
 
     while True:
-        du1, dv1 = rates(v)
-        du2, dv2 = rates(v + 0.5 * dt * dv1)
-        du3, dv3 = rates(v + 0.5 * dt * dv2)
-        du4, dv4 = rates(v + dt * dv3)
+        du1, dw1 = rates(w)
+        du2, dw2 = rates(w + 0.5 * dt * dw1)
+        du3, dw3 = rates(w + 0.5 * dt * dw2)
+        du4, dw4 = rates(w + dt * dw3)
         du = dt * (du1 + 2 * du2 + 2 * du3 + du4) / 6
         if u + du >= u_trip:
             return t + dt * (u_trip - u) / du
         t, u = t + dt, u + du
-        v += dt * (dv1 + 2 * dv2 + 2 * dv3 + dv4) / 6
+        w += dt * (dw1 + 2 * dw2 + 2 * dw3 + dw4) / 6
         if t > 1.0:
             raise ValueError("the integrator does not reach the trip within 1 s")
 
@@ -255,6 +291,67 @@ def span(p, f_pri=F_PRI, factor=SPAN_FACTOR):
                 code_short_at_hi=code(top * 0.999, p, f_short), **extra)
 
 
+def combined_code(i, p, f_pri=F_PRI, factor=SPAN_FACTOR):
+    """The two exposures on one scale: the base exposure's code below full scale, else the short
+    exposure's code plus beta ln factor."""
+    base = code(i, p, f_pri)
+    if base < coderule.FULL_SCALE:
+        return float(base)
+    return code(i, p, factor * f_pri) + BETA * math.log(factor)
+
+
+SPAN_TOLERANCE = 2.0          # LSB, the accurate span's bound on the combined code's error
+SPAN_REFERENCE = 4e-9         # A, the trim current, from which the accurate span is searched
+SPAN_GRID = 200               # currents a decade in the search, before the ends are bisected
+
+
+def accurate_span(p, tolerance=SPAN_TOLERANCE, f_pri=F_PRI, factor=SPAN_FACTOR):
+    """The currents around SPAN_REFERENCE over which the combined code lies within +-tolerance LSB
+    of beta ln(I / I_min) and the base exposure trips before T_max. Returns dict(i_bottom, i_top,
+    span_db). Raises ValueError on a garbled tolerance or when the reference itself misses."""
+    if isinstance(tolerance, bool) or not isinstance(tolerance, (int, float)) or not tolerance > 0:
+        raise ValueError(f"span tolerance must be a positive number of LSB: {tolerance!r}")
+    i_lo = _solve_current(p, exposure(f_pri))
+
+    def error(i):
+        return combined_code(i, p, f_pri, factor) - ideal_code(i)
+
+    bottom, top = span_ends(error, i_lo, tolerance)
+    return dict(i_bottom=bottom, i_top=top, span_db=20.0 * math.log10(top / bottom),
+                tolerance=tolerance)
+
+
+def span_ends(error, i_lo, tolerance, reference=SPAN_REFERENCE, lowest=1e-13, highest=1e-5):
+    """The ends of the run of currents around reference where i >= i_lo and |error(i)| <= tolerance:
+    stepped SPAN_GRID a decade outwards to the first miss, then bisected in log I."""
+    def within(i):
+        return i >= i_lo and abs(error(i)) <= tolerance
+
+    if not within(reference):
+        raise ValueError(f"the code at {reference:.3g} A lies {error(reference):+.2f} LSB from ideal, "
+                         f"outside +-{tolerance:g}")
+    step = 10 ** (1.0 / SPAN_GRID)
+    ends = []
+    for direction, limit in ((1.0 / step, lowest), (step, highest)):
+        good = reference
+        while True:
+            trial = good * direction
+            if (trial < limit) if direction < 1 else (trial > limit):
+                raise ValueError(f"the code stays within +-{tolerance:g} LSB beyond {limit:.3g} A")
+            if not within(trial):
+                break
+            good = trial
+        bad = trial
+        for _ in range(60):
+            mid = math.sqrt(good * bad)
+            if within(mid):
+                good = mid
+            else:
+                bad = mid
+        ends.append(good)
+    return ends[0], ends[1]
+
+
 # PARAMETERS FROM BLOCK RUNS
 
 FIGURES = {
@@ -263,14 +360,17 @@ FIGURES = {
     "comparator": ("vos_cmp", "draw_top", "draw_fast", "draw_slow", "vref_cmp"),
     "leak": ("i_vam", "hold_op"),
     "ramp": ("t_ramp_top", "hold_ramp"),
+    "lag": ("t_ramp_lag", "hold_lag"),
 }
 S_FAST = 0.4e6        # V/s, 40 nA into 100 fF (the compdelay ramp)
 S_SLOW = 0.04e6       # V/s, 4 nA into 100 fF (the agreement figure's ramp)
 I_TOP = 340e-9        # A, the top of the span at 8.5 x F_pri
+I_LAG = 40e-9         # A, the slow ramp that sets the integrator's lag
 S_TOP = 3.4e6         # V/s, I_TOP into 100 fF
 T_RELEASE = 0.6005e-6  # s, start's mid-fall in the release and ramp runs
 F_ZT = 1e3            # Hz, the transimpedance's frequency (Cf from 1 / (2 pi f |Zt|))
 T_LAUNCH = 1.5e-9     # s, start's fall at its pin after the clock edge (conversion deck)
+FIT_ROUNDS = 20
 
 
 def _bench_common(code, sfx=""):
@@ -459,30 +559,40 @@ def deck_leak(header, netlist, code, root):
     return "\n".join(lines) + "\n"
 
 
-def deck_ramp(header, netlist, code, root):
-    """The release run with 340 nA flowing (reset through the switch, then released): the time out
-    takes to reach vref on the 3.4 V/us ramp, from which the model's SR is fitted. hold must stay
-    low until then."""
-    lines = [f"* model block run: the integrator on the 340 nA ramp at trim code {code}",
+def _ramp_deck(header, netlist, code, current, names, tstep, t_stop):
+    """The release run with a photocurrent flowing (reset through the switch, then released): the
+    time out takes to reach vref, and the highest hold until then, which must stay low."""
+    t_ramp, hold = names
+    lines = [f"* model block run: the integrator on the {current * 1e9:g} nA ramp at trim code {code}",
              header.rstrip(), netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
         "Rrin vrin vrefin 1k",
         "Vst sts 0 PWL(0 {vdd} 0.6u {vdd} 0.601u 0)", "Rst sts start 1k", "Cst start 0 10f",
-        f"Ipd pd 0 {I_TOP:g}", "Cpd pd 0 50f", "Rpd pd 0 10T",
+        f"Ipd pd 0 {current:g}", "Cpd pd 0 50f", "Rpd pd 0 10T",
         "Xch vdd 0 vrefin pd start t0 t1 t2 t3 t4 hold channel", "Chold hold 0 5f",
         ".control",
         "save v(xch.xcore.out) v(xch.vref) v(hold) v(vdd)",
-        "tran 0.2n 1.2u",
+        f"tran {tstep:g} {t_stop:g}",
         "let over = v(xch.xcore.out) - v(xch.vref)",
         "meas tran tx when over=0 rise=1 from=0.61u",
         "meas tran hr max v(hold) from=0.61u to=$&tx",
         f"let tr = tx - {T_RELEASE:g}",
-        "echo \"t_ramp_top = $&tr\"", "echo \"hold_ramp = $&hr\"",
+        f"echo \"{t_ramp} = $&tr\"", f"echo \"{hold} = $&hr\"",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def deck_ramp(header, netlist, code, root):
+    """The integrator on the 340 nA ramp (3.4 V/us), from which the model's SR is fitted."""
+    return _ramp_deck(header, netlist, code, I_TOP, FIGURES["ramp"], 0.2e-9, 1.2e-6)
+
+
+def deck_lag(header, netlist, code, root):
+    """The integrator on the 40 nA ramp (0.4 V/us), from which its lag on a slow ramp is fitted."""
+    return _ramp_deck(header, netlist, code, I_LAG, FIGURES["lag"], 1e-9, 1.8e-6)
+
+
 DECKS = {"integ": deck_integ, "release": deck_release, "comparator": deck_comparator,
-         "leak": deck_leak, "ramp": deck_ramp}
+         "leak": deck_leak, "ramp": deck_ramp, "lag": deck_lag}
 
 
 class FigureError(ValueError):
@@ -506,7 +616,8 @@ def params_from_figures(figs, vdd, temp, t_start=T_LAUNCH, r_pd=R_PD):
     integ, rel, cmp_, leak, ramp = (g[d] for d in ("integ", "release", "comparator", "leak", "ramp"))
     if not 0.3 < integ["out_op"] < 0.7:
         raise FigureError(f"integrating operating point has out at {integ['out_op']} V")
-    if rel["hold_max"] > vdd / 2 or leak["hold_op"] > 0.1 or ramp["hold_ramp"] > vdd / 2:
+    if (rel["hold_max"] > vdd / 2 or leak["hold_op"] > 0.1 or ramp["hold_ramp"] > vdd / 2
+            or g["lag"]["hold_lag"] > vdd / 2):
         raise FigureError("the latch set in a block run that needs it clear")
     if abs(rel["out_rel2"] - rel["out_rel"]) > 1e-3:
         raise FigureError(f"out did not settle after release: {rel['out_rel']} V then {rel['out_rel2']} V")
@@ -538,16 +649,29 @@ def params_from_figures(figs, vdd, temp, t_start=T_LAUNCH, r_pd=R_PD):
                q_inj=q_inj, i_sw=i_sw, r_pd=r_pd, omega_u=2 * math.pi * integ["fu_ota"],
                t_d=td_fast, s_d=S_FAST, p_d=p_d, p_d_fast=p_d_fast, t_start=t_start, q_n=q_n,
                temp=temp)
-    # SR: out rises from its reset level by vref - out_rst + Q_inj/Cf in the measured ramp time
-    if not ramp["t_ramp_top"] > 0:
-        raise FigureError(f"ramp time {ramp['t_ramp_top']} s is not positive")
+    # t_x and SR in turn. out rises from its reset level by vref - out_rst + Q_inj/Cf in each
+    # measured ramp time. SR moves the 40 nA lag only by its atanh(x)/x, about 0.1 %.
+    lag_run = g["lag"]
+    for name, value in (("lag", lag_run["t_ramp_lag"]), ("ramp", ramp["t_ramp_top"])):
+        if not value > 0:
+            raise FigureError(f"block run {name}: ramp time {value} s is not positive")
     u = rel["vref_rel"] - rel["out_rst"] + q_inj / cf
-    s = (I_TOP - i_leak(p)) / cf
-    try:
-        sr = sr_from_ramp(ramp["t_ramp_top"], u, s, p)
-    except ValueError as exc:
-        raise FigureError(f"block run ramp: {exc}") from None
-    return replace(p, sr=sr)
+    s_lag, s_top = (I_LAG - i_leak(p)) / cf, (I_TOP - i_leak(p)) / cf
+    sr = math.inf
+    for _ in range(FIT_ROUNDS):
+        try:
+            p = replace(p, t_x=t_x_from_ramp(lag_run["t_ramp_lag"], u, s_lag, replace(p, sr=sr)))
+        except ValueError as exc:
+            raise FigureError(f"block run lag: {exc}") from None
+        try:
+            fitted = sr_from_ramp(ramp["t_ramp_top"], u, s_top, p)
+        except ValueError as exc:
+            raise FigureError(f"block run ramp: {exc}") from None
+        settled = fitted == sr or abs(fitted - sr) <= 1e-6 * fitted
+        sr = fitted
+        if settled:
+            return replace(p, sr=sr)
+    raise FigureError(f"t_x and SR did not settle in {FIT_ROUNDS} rounds")
 
 
 def measure_params(folder, header, netlist, code, vdd, temp, root, log=print, workers=2):
@@ -575,8 +699,10 @@ def describe(p):
         f"Vc = {p.vc * 1e3:.3f} mV, Vref = {p.vref * 1e3:.3f} mV, V_os = {p.v_os * 1e3:.3f} mV",
         f"Q_trip = {q_trip(p) * 1e15:.4f} fC, Q_inj = {p.q_inj * 1e15:.4f} fC, q_n = {p.q_n * 1e15:.4f} fC rms",
         f"I_sw = {p.i_sw * 1e12:.5f} pA, shunt {p.vc / p.r_pd * 1e12:.4f} pA: I_leak = {i_leak(p) * 1e12:.5f} pA",
-        f"omega_u = 2 pi x {p.omega_u / 2 / math.pi / 1e6:.3f} MHz: t_lag = {t_lag(p) * 1e9:.2f} ns; "
-        f"SR = {p.sr / 1e6:.3f} V/us: at 340 nA t_trip = {t_trip(I_TOP, p) * 1e9:.2f} ns",
+        f"omega_u = 2 pi x {p.omega_u / 2 / math.pi / 1e6:.3f} MHz: (1 + Cp/Cf)/omega_u = "
+        f"{(tau(p) - p.t_x) * 1e9:.2f} ns, t_x = {p.t_x * 1e9:.2f} ns, so tau = {tau(p) * 1e9:.2f} ns",
+        f"SR = {p.sr / 1e6:.3f} V/us: at 340 nA t_lag = {t_lag(p, slope(I_TOP, p)) * 1e9:.2f} ns and "
+        f"t_trip = {t_trip(I_TOP, p) * 1e9:.2f} ns",
         f"t_d = {p.t_d * 1e9:.2f} ns at {p.s_d / 1e6:g} V/us, exponent {p.p_d:.3f} below and "
         f"{p.p_d_fast if p.p_d_fast is not None else p.p_d:.3f} above: {t_delay(i, p) * 1e9:.2f} ns at 4 nA",
         f"t_start = {p.t_start * 1e9:.2f} ns; at 4 nA t_trip = {t * 1e6:.5f} us",

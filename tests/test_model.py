@@ -27,6 +27,7 @@ FIGS = {
                    "vref_cmp": 0.700},
     "leak": {"i_vam": 2e-15, "hold_op": 1e-7},
     "ramp": {"t_ramp_top": 160e-9, "hold_ramp": 1e-7},
+    "lag": {"t_ramp_lag": 1.03e-6, "hold_lag": 1e-7},
 }
 
 
@@ -193,18 +194,54 @@ def test_parameters_from_the_block_runs():
     assert m.ramp_time(u, (340e-9 - m.i_leak(p)) / p.cf, p) == pytest.approx(160e-9, rel=1e-6)
 
 
+def _ramp_figures(t_x, sr):
+    """Block-run figures whose two ramp times are those of a model with this t_x and SR."""
+    p = m.with_changes(m.params_from_figures(FIGS, vdd=1.2, temp=27.0), t_x=t_x, sr=sr)
+    u = 0.700 - 0.301 + p.q_inj / p.cf
+    times = {name: m.ramp_time(u, (i - m.i_leak(p)) / p.cf, p)
+             for name, i in (("lag__t_ramp_lag", m.I_LAG), ("ramp__t_ramp_top", m.I_TOP))}
+    return figs(**times)
+
+
+@pytest.mark.parametrize("t_x,sr", [(12e-9, 5e6), (6e-9, 5e6), (-5e-9, 5e6), (12e-9, 2.5e6)])
+def test_t_x_and_sr_are_recovered_from_their_ramps(t_x, sr):
+    p = m.params_from_figures(_ramp_figures(t_x, sr), vdd=1.2, temp=27.0)
+    assert p.t_x == pytest.approx(t_x, abs=1e-12)
+    assert p.sr == pytest.approx(sr, rel=1e-5)
+    assert m.tau(p) == pytest.approx(1.5 / (2 * math.pi * 10e6) + t_x, abs=1e-12)
+
+
+def test_t_x_delays_every_settled_trip_by_itself():
+    base = m.with_changes(m.ideal(), cp=60e-15, omega_u=2 * math.pi * 10e6)
+    for t_x in (13e-9, -4e-9):
+        later = m.with_changes(base, t_x=t_x)
+        for i in (34e-12, 4e-9, 40e-9):
+            assert m.t_trip(i, later) - m.t_trip(i, base) == pytest.approx(t_x, abs=1e-13)
+    # 40 nA trips 25.5 ns after 1 us, inside the lead-in (1.0515 us): 30 ns more leaves it
+    assert m.code(40e-9, base) == 94
+    assert m.code(40e-9, m.with_changes(base, t_x=30e-9)) == 93
+    assert m.code(40e-9, m.with_changes(base, t_x=-20e-9)) == 94
+
+
+def test_a_negative_lag_is_refused():
+    base = m.with_changes(m.ideal(), cp=60e-15, omega_u=2 * math.pi * 10e6)
+    with pytest.raises(ValueError):
+        m.with_changes(base, t_x=-30e-9)
+
+
 @pytest.mark.parametrize("key", ["integ__zt_1k", "release__out_rel", "comparator__vos_cmp",
                                  "leak__i_vam", "integ__fu_ota", "ramp__t_ramp_top",
-                                 "comparator__draw_top"])
+                                 "comparator__draw_top", "lag__t_ramp_lag", "lag__hold_lag"])
 def test_a_missing_block_run_figure_raises(key):
     with pytest.raises(m.FigureError):
         m.params_from_figures(figs(**{key: None}), vdd=1.2, temp=27.0)
 
 
+@pytest.mark.parametrize("key", ["release__vref_rel", "lag__t_ramp_lag"])
 @pytest.mark.parametrize("value", ["0.7", float("nan"), float("inf"), [0.7], True])
-def test_a_garbled_block_run_figure_raises(value):
+def test_a_garbled_block_run_figure_raises(key, value):
     with pytest.raises(m.FigureError):
-        m.params_from_figures(figs(release__vref_rel=value), vdd=1.2, temp=27.0)
+        m.params_from_figures(figs(**{key: value}), vdd=1.2, temp=27.0)
 
 
 def test_a_missing_deck_raises():
@@ -222,6 +259,9 @@ def test_a_missing_deck_raises():
     ("comparator__draw_slow", -40e-9),  # negative delay after the offset
     ("ramp__hold_ramp", 1.2),           # the latch set before out reached vref
     ("ramp__t_ramp_top", -1e-9),        # out at vref before the release
+    ("lag__hold_lag", 1.2),             # the latch set on the 40 nA ramp
+    ("lag__t_ramp_lag", 0.9e-6),        # 0.4 V in 0.9 us on a 0.4 V/us ramp: faster than its charge
+    ("lag__t_ramp_lag", -1e-9),
 ])
 def test_block_run_figures_that_cannot_be_raise(key, value):
     with pytest.raises(m.FigureError):
@@ -270,6 +310,14 @@ def test_records_write_the_response_and_the_span(tmp_path):
     assert all(r[2] == r[3] for r in rows)                     # ideal model = the code rule
     lines = records.write_span(tmp_path, p, "ideal parameters")
     assert any("span: 100.00 dB" in line for line in lines)
+    assert any("within +-2 LSB of ideal (the combined code): 3.4006 pA to 426.70 nA, 101.97 dB" in line
+               for line in lines)
+    summary = list(csv.DictReader(line for line in open(tmp_path / "span_summary.csv")
+                                  if not line.lstrip('"').startswith("#")))
+    assert len(summary) == 1
+    assert float(summary[0]["i_top_a"]) == pytest.approx(426.70e-9, rel=1e-4)
+    assert float(summary[0]["span_db"]) == pytest.approx(101.971, abs=1e-3)
+    assert float(summary[0]["stop_rising_span_db"]) == pytest.approx(100.0, abs=1e-3)
     span_rows = list(csv.reader(open(tmp_path / "span.csv")))[2:]
     assert float(span_rows[-1][0]) == pytest.approx(340e-9)
     # 340 nA reads full scale in the short exposure, as 40 nA does in the base one; combined with
@@ -278,3 +326,95 @@ def test_records_write_the_response_and_the_span(tmp_path):
     assert abs(float(span_rows[-1][4]) - float(span_rows[-1][1])) < 1
     mid = [r for r in span_rows if 1e-9 < float(r[0]) < 2e-9][0]
     assert int(mid[2]) - int(mid[3]) in (21, 22)         # the short exposure reads 21.4 codes lower
+
+
+# SPAN WITHIN +-2 LSB
+
+def test_the_accurate_span_of_the_code_rule():
+    s = m.accurate_span(m.ideal())
+    # the bottom is the exposure's end; the top is where the short exposure's full scale, 94 + 21.40,
+    # lies 2 LSB under beta ln(I / I_min)
+    assert s["i_bottom"] == pytest.approx(m.span(m.ideal())["i_lo"], rel=1e-9)
+    top = coderule.I_MIN * math.exp((coderule.FULL_SCALE + m.BETA * math.log(8.5) + 2.0) / m.BETA)
+    assert s["i_top"] == pytest.approx(top, rel=1e-9)                  # 426.7 nA
+    assert s["span_db"] == pytest.approx(20 * math.log10(top / s["i_bottom"]), rel=1e-12)
+    assert m.accurate_span(m.ideal(), tolerance=4.0)["i_top"] == pytest.approx(top * math.exp(0.2),
+                                                                              rel=1e-9)
+    # the rule's own rounding reaches -1.17 LSB, so +-1 LSB ends inside the base exposure
+    one = m.accurate_span(m.ideal(), tolerance=1.0)
+    assert one["i_top"] < 40e-9
+    assert m.combined_code(one["i_top"] * 1.001, m.ideal()) - coderule.ideal_code(one["i_top"] * 1.001) < -1
+
+
+def test_the_combined_code_takes_the_short_exposure_from_full_scale():
+    p = m.ideal()
+    assert m.combined_code(4e-9, p) == 70.0
+    assert m.combined_code(200e-9, p) == pytest.approx(m.code(200e-9, p, 8.5 * coderule.F_PRI) + 21.40,
+                                                       abs=0.01)
+
+
+@pytest.mark.parametrize("low,high", [(3.0, -3.0), (-3.0, 3.0), (3.0, 3.0), (-3.0, -3.0)])
+def test_either_sign_of_error_ends_the_span(low, high):
+    def error(i):
+        return low if i < 10e-12 else high if i > 100e-9 else 0.5
+    bottom, top = m.span_ends(error, 1e-12, 2.0)
+    assert bottom == pytest.approx(10e-12, rel=1e-9)
+    assert top == pytest.approx(100e-9, rel=1e-9)
+
+
+def test_the_span_stops_at_the_end_of_the_exposure():
+    bottom, top = m.span_ends(lambda i: 0.0 if i < 1e-6 else 5.0, 3.4e-12, 2.0)
+    assert bottom == pytest.approx(3.4e-12, rel=1e-9) and top == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_a_missing_span_raises():
+    with pytest.raises(ValueError):
+        m.span_ends(lambda i: 2.5, 3.4e-12, 2.0)            # the reference itself misses
+    with pytest.raises(ValueError):
+        m.span_ends(lambda i: -2.5, 3.4e-12, 2.0)
+    with pytest.raises(ValueError):
+        m.span_ends(lambda i: 0.0, 3.4e-12, 2.0)            # no end within 1e-13 ... 1e-5 A
+
+
+@pytest.mark.parametrize("tolerance", ["2", None, float("nan"), 0.0, -2.0, True])
+def test_a_garbled_span_tolerance_raises(tolerance):
+    with pytest.raises(ValueError):
+        m.accurate_span(m.ideal(), tolerance=tolerance)
+
+
+def _fake_conversion(offsets, p):
+    """A stand-in for the records' conversion: the model's trip time plus an offset a point, or a
+    failure where the offset is None."""
+    from phologq import conversion
+
+    def run(folder, name, header, netlist, vdd, i, code, f_pri, tstep=None):
+        offset = offsets[name]
+        if offset is None:
+            raise RuntimeError("ngspice exited 1")
+        t0, t_start = 1e-6, 1e-6 + 1.5e-9
+        t_hold = t_start + m.t_trip(i, p) + offset
+        grid = conversion.on_grid(t_hold, t0, 1.0 / f_pri)
+        return conversion.Conversion(t0, t_start, t_hold, grid["t_done"], grid["code"], vdd, 27.0, {})
+    return run
+
+
+def test_records_print_the_trip_time_difference_with_its_sign(tmp_path, monkeypatch):
+    import csv
+    from phologq import records
+    p = m.with_changes(m.ideal(), t_start=1.5e-9)
+    offsets = {"point_34p": 4e-9, "point_400p": -4e-9, "point_4n": 13e-9, "point_40n": -13e-9,
+               "point_170n": 0.0, "point_340n": None}
+    monkeypatch.setattr(records, "_conversion", _fake_conversion(offsets, p))
+    logged = []
+    failed = records.run_points(tmp_path, tmp_path, "", "", 1.2, 15, p, "fake", "", logged.append)
+    assert failed == 1
+    rows = {r["i_a"]: r for r in csv.DictReader(line for line in open(tmp_path / "ends.csv")
+                                                if not line.lstrip('"').startswith("#"))}
+    # model minus transistors: a transistor trip 13 ns late reads -13 ns
+    assert float(rows["4e-09"]["model_minus_transistor_s"]) == pytest.approx(-13e-9, abs=1e-12)
+    assert float(rows["4e-08"]["model_minus_transistor_s"]) == pytest.approx(13e-9, abs=1e-12)
+    assert float(rows["3.4e-11"]["model_minus_transistor_s"]) == pytest.approx(-4e-9, abs=1e-11)
+    assert float(rows["4e-10"]["model_minus_transistor_s"]) == pytest.approx(4e-9, abs=1e-11)
+    assert rows["3.4e-07"]["verdict"].startswith("failed") and rows["3.4e-07"]["transistor_code"] == ""
+    assert any("model minus transistors -13.00 ns" in line for line in logged)
+    assert any("model minus transistors +13.00 ns" in line for line in logged)

@@ -42,9 +42,9 @@ def transfer(records, values, out):
     fig, ax = plt.subplots(figsize=SIZE)
     i = [float(r["i_a"]) for r in model]
     ax.plot(i, [ideal_code(x) for x in i], color="0.6", lw=1, label="ideal, β ln(I / 3.4 pA)")
-    ax.step(i, [int(r["model_code"]) for r in model], where="mid", color="C0", lw=1.2,
+    ax.step(i, [int(r["model_code"]) for r in model], where="mid", color="C1", lw=1.2,
             label="model, tt (make records)")
-    for corner, marker, colour in (("tt", "o", "C1"), ("ss_cold", "v", "C2")):
+    for corner, colour, marker in CORNERS:
         path = records / f"ends_{corner}.csv"
         points = [r for r in rows(path) if float(r["f_pri_hz"]) < 20e6 and r["transistor_code"]]
         ax.plot([float(r["i_a"]) for r in points], [int(r["transistor_code"]) for r in points], marker,
@@ -61,25 +61,54 @@ def transfer(records, values, out):
                     out / "datasheet_transfer.png")
 
 
+CORNERS = (("tt", "C0", "o"), ("ss_cold", "C2", "v"), ("ff_hot", "C3", "s"))
+SPAN_FIELDS = ("tolerance_lsb", "i_bottom_a", "i_top_a", "span_db")
+
+
+def span_summary(records, corner):
+    """The records' span within +-tolerance LSB at one corner, and the run that made it."""
+    path = Path(records) / f"span_summary_{corner}.csv"
+    data = rows(path)
+    if len(data) != 1:
+        sys.exit(f"datasheet: {path} holds {len(data)} rows, one expected")
+    try:
+        summary = {k: float(data[0][k]) for k in SPAN_FIELDS}
+    except (KeyError, TypeError, ValueError):
+        sys.exit(f"datasheet: {path} lacks a number in {', '.join(SPAN_FIELDS)}")
+    if not 0 < summary["i_bottom_a"] < summary["i_top_a"]:
+        sys.exit(f"datasheet: {path} gives no span ({summary['i_bottom_a']} to {summary['i_top_a']} A)")
+    with open(path) as f:
+        summary["run"] = f.readline().strip().strip('"').lstrip("# ").split(":")[0]
+    return summary
+
+
 def span(records, out):
     fig, ax = plt.subplots(figsize=SIZE)
-    for corner, colour in (("tt", "C0"), ("ss_cold", "C2")):
+    runs = set()
+    i = [3.4e-12 * 10 ** (n / 20) for n in range(101)]
+    ax.plot(i, [ideal_code(x) for x in i], color="0.6", lw=1, label="ideal")
+    for corner, colour, marker in CORNERS:
+        summary = span_summary(records, corner)
+        runs.add(summary["run"])
         data = rows(records / f"span_{corner}.csv")
-        i = [float(r["i_a"]) for r in data]
-        ax.step(i, [float(r["combined_code"]) for r in data], where="mid", color=colour, lw=1.1,
-                label=f"model, two exposures, {corner}")
+        ax.step([float(r["i_a"]) for r in data], [float(r["combined_code"]) for r in data], where="mid",
+                color=colour, lw=1.1, label=f"model, {corner}: within ±{summary['tolerance_lsb']:g} LSB "
+                f"over {summary['span_db']:.1f} dB")
+        for end in ("i_bottom_a", "i_top_a"):
+            ax.axvline(summary[end], color=colour, ls=":", lw=0.8)
         ends = [r for r in rows(records / f"ends_{corner}.csv") if float(r["f_pri_hz"]) > 20e6]
         label = f"transistors at 8.5 x F_pri, {corner}"
         for r in ends:
             if r["transistor_code"]:
                 shift = float(r["ideal_code"]) - ideal_code(float(r["i_a"]))
-                ax.plot(float(r["i_a"]), int(r["transistor_code"]) - shift, "o", mfc="none", color=colour,
-                        label=label)
+                ax.plot(float(r["i_a"]), int(r["transistor_code"]) - shift, marker, mfc="none",
+                        color=colour, label=label)
                 label = None
-    i = [3.4e-12 * 10 ** (n / 20) for n in range(101)]
-    ax.plot(i, [ideal_code(x) for x in i], color="0.6", lw=1, label="ideal")
+    ax.fill_between(i, [ideal_code(x) - 2 for x in i], [ideal_code(x) + 2 for x in i], color="0.9",
+                    lw=0, label="ideal ±2 LSB")
+    run = "; ".join(sorted(runs))
     finish_log_plot(fig, ax, "code, short exposure shifted by β ln 8.5",
-                    "Two exposures: F_pri and 8.5 x F_pri (make records)", out / "datasheet_span.png")
+                    f"Two exposures: F_pri and 8.5 x F_pri ({run})", out / "datasheet_span.png")
 
 
 def tripq(values, out):
