@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -83,29 +84,38 @@ def span_summary(records, corner):
 
 
 def span(records, out):
-    fig, ax = plt.subplots(figsize=SIZE)
+    fig, (ax, top) = plt.subplots(1, 2, figsize=(9.6, 4.0), gridspec_kw=dict(width_ratios=(3, 2)))
     runs = set()
-    i = [3.4e-12 * 10 ** (n / 20) for n in range(101)]
-    ax.plot(i, [ideal_code(x) for x in i], color="0.6", lw=1, label="ideal")
+    i = [3.4e-12 * 10 ** (n / 40) for n in range(201)]
+    for axis in (ax, top):
+        axis.plot(i, [ideal_code(x) for x in i], color="0.6", lw=1, label="ideal")
+        axis.fill_between(i, [ideal_code(x) - 2 for x in i], [ideal_code(x) + 2 for x in i], color="0.9",
+                          lw=0, label="ideal ±2 LSB")
     for corner, colour, marker in CORNERS:
         summary = span_summary(records, corner)
         runs.add(summary["run"])
         data = rows(records / f"span_{corner}.csv")
-        ax.step([float(r["i_a"]) for r in data], [float(r["combined_code"]) for r in data], where="mid",
-                color=colour, lw=1.1, label=f"model, {corner}: within ±{summary['tolerance_lsb']:g} LSB "
-                f"over {summary['span_db']:.1f} dB")
-        for end in ("i_bottom_a", "i_top_a"):
-            ax.axvline(summary[end], color=colour, ls=":", lw=0.8)
         ends = [r for r in rows(records / f"ends_{corner}.csv") if float(r["f_pri_hz"]) > 20e6]
-        label = f"transistors at 8.5 x F_pri, {corner}"
-        for r in ends:
-            if r["transistor_code"]:
-                shift = float(r["ideal_code"]) - ideal_code(float(r["i_a"]))
-                ax.plot(float(r["i_a"]), int(r["transistor_code"]) - shift, marker, mfc="none",
-                        color=colour, label=label)
-                label = None
-    ax.fill_between(i, [ideal_code(x) - 2 for x in i], [ideal_code(x) + 2 for x in i], color="0.9",
-                    lw=0, label="ideal ±2 LSB")
+        for axis in (ax, top):
+            axis.step([float(r["i_a"]) for r in data], [float(r["combined_code"]) for r in data],
+                      where="mid", color=colour, lw=1.1, label=f"model, {corner}: within "
+                      f"±{summary['tolerance_lsb']:g} LSB over {summary['span_db']:.1f} dB")
+            for end in ("i_bottom_a", "i_top_a"):
+                axis.axvline(summary[end], color=colour, ls=":", lw=0.8)
+            label = f"transistors at 8.5 x F_pri, {corner}"
+            for r in ends:
+                if r["transistor_code"]:
+                    shift = float(r["ideal_code"]) - ideal_code(float(r["i_a"]))
+                    axis.plot(float(r["i_a"]), int(r["transistor_code"]) - shift, marker, mfc="none",
+                              color=colour, label=label)
+                    label = None
+    top.set_xlim(20e-9, 400e-9)
+    top.set_ylim(88, 118)
+    top.set_xscale("log")
+    top.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    top.set_xlabel("photocurrent (A)")
+    top.grid(True, which="both", lw=0.3)
+    top.set_title("the top of the span", fontsize=9)
     run = "; ".join(sorted(runs))
     finish_log_plot(fig, ax, "code, short exposure shifted by β ln 8.5",
                     f"Two exposures: F_pri and 8.5 x F_pri ({run})", out / "datasheet_span.png")

@@ -73,8 +73,10 @@ up to three clock periods to done.
 ## Parameters
 
 Every figure comes from one fresh-clone CI run, `signoff run` at commit 0255195 on 2026-12-23,
-except where the source column names `make records` (the model's records at the same commit). The
-source column says where each figure comes from:
+except where the bench column names `make records`: those come from `make records` at commit
+79faa46, the model with its parameters from block runs on the cells' schematics at each corner,
+against conversions of the macro alone on the same schematics. The source column says where each
+figure comes from:
 
 - **drawn**: the extracted layout (capacitance) of the ota, the reset switch with its latch, the
   comparator and the core, with the schematics of the bias block and the string DAC, which are not
@@ -105,8 +107,9 @@ Conditions: the corners are tt (1.2 V, 27 °C unless a temperature is given), ss
 | noise at the comparator input, rms (estimate) | 0.385 | 0.411 | 0.445 | mV | noise | every corner at 70 °C | drawn |
 | power, analog blocks and string | | 35.7 | | µW | power | tt | drawn |
 | model code minus transistor code at 4 nA | 0 | 0 | 0 | LSB | model | tt, ss_cold, ff_hot | model against drawn |
-| model against transistors, 34 pA to 340 nA | 0 | 0 | 0 | LSB | make records | tt and ss_cold, 12 points | model against schematic |
-| two-exposure span (F_pri and 8.5 × F_pri) | 99.5 | 110.9 | | dB | make records | ss_cold and tt | model |
+| model against transistors, 34 pA to 340 nA | 0 | 0 | 0 | LSB | make records | tt, ss_cold and ff_hot, 18 points | model against schematic |
+| model trip time minus the transistors', 4 nA to 340 nA | −0.85 | −0.20 to +1.16 | +11.73 | ns | make records | tt, ss_cold and ff_hot, 12 points | model against schematic |
+| two-exposure span within ±2 LSB of ideal | 89.97 | 90.79 | 92.59 | dB | make records | ss_cold, tt and ff_hot | model |
 | quantizer setup slack at 12 ns | | 8.15 | | ns | flow | slow and fast Liberty, 5 % derate | routed logic |
 | quantizer hold slack | | 0.100 | | ns | flow | slow and fast Liberty, 5 % derate | routed logic |
 
@@ -120,15 +123,30 @@ the platform's DRC, density rules included, are clean.
 
 ## Curves
 
-The transfer at F_pri after trim. The line is the model at tt, the circles and triangles are the
-transistors of `make records` and the crosses the whole channel with the logic in CI.
+The transfer at F_pri after trim. The line is the model at tt, the open markers are the transistors
+of `make records` at each corner and the crosses the whole channel with the logic in CI.
 
 ![transfer](datasheet_transfer.png)
 
-Two exposures, the second at 8.5 × F_pri and shifted by β ln 8.5 = 21.4 codes. At the top of the
-span the integrator's lag compresses the codes: at 340 nA the transistors read 90 at tt and 87 at
-ss_cold (ideal 93.7 in the short exposure). At ss_cold, 1.08 V, 0 °C the short exposure's highest
-code is reached at 314 nA, so the span there is 99.5 dB, against 110.9 dB at tt.
+Two exposures, the second at 8.5 × F_pri and shifted by β ln 8.5 = 21.4 codes, give one combined
+code. It is the base exposure's code below full scale (94), and the short exposure's code plus 21.4
+from there on. The span is the range of currents over which the combined code lies within ±2 LSB of β ln(I / 3.4 pA)
+and the base exposure trips before its end. Its bottom is that end of the exposure at every corner.
+At its top the integrator's lag and the comparator's delay, about 40 ns together, are three periods
+of the short exposure's 12.37 ns clock, so its codes fall under the ideal line as the current rises.
+
+| corner | bottom | top | span | combined code minus ideal at 340 nA |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 °C | 3.357 pA | 116.3 nA | 90.8 dB | −3.73 LSB |
+| ss_cold, 1.08 V, 0 °C | 3.340 pA | 105.2 nA | 90.0 dB | −6.73 LSB |
+| ff_hot, 1.32 V, 70 °C | 3.334 pA | 142.0 nA | 92.6 dB | −2.73 LSB |
+
+Each figure comes from `make records` at commit 79faa46, from the model with its parameters from the
+block runs on the cells' schematics at that corner and trim code. At 170 nA and 340 nA the
+transistors read the model's code at every corner (90 at tt, 87 at ss_cold and 91 at ff_hot at
+340 nA). Above the top the short exposure's codes still rise, to its full scale at 777 nA at tt and
+495 nA at ff_hot, while at ss_cold out slews and the codes barely rise above 340 nA. These currents
+lie above the highest point checked against the transistors and are not given as a span.
 
 ![span](datasheet_span.png)
 

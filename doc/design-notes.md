@@ -3,9 +3,86 @@
 One entry for each design failure met on the way: what failed, its cause, the fix, and the run
 that showed it. "Scratch" runs are exploratory decks kept outside the project; runs named by
 command are the project's own benches. The sections from "The channel" on are from the first cut
-(schematic, 2026-12-22). The first two sections are from 2026-12-23: the top of the span with the
-model's large-signal lag, then the work on the corners, CI's time and the drawn core. Each figure
-there says whether it comes from the schematic or the extraction.
+(schematic, 2026-12-22). The first section answers the third design review's findings on the model
+(E12, E13). The next two are from 2026-12-23: the top of the span with the model's large-signal lag,
+then the work on the corners, CI's time and the drawn core. Each figure there says whether it comes
+from the schematic or the extraction.
+
+## The model's lag on a slow ramp and the span's accuracy
+
+- **The model tripped 11 to 14 ns early at every current (design review E12).** What failed: at
+  ff_hot, trim code 26, the model tripped 11.4 ns early at 4 nA, 11.6 ns at 40 nA and 11.2 ns at
+  170 nA, where it read 86 against the transistors' 85 (`python3 -m phologq.records --transistors
+  --corners ff_hot`, cells' schematics); at tt and ss_cold 13 to 14 ns. Cause: the integrator's lag
+  behind a slow ramp. A scratch rerun of the 4 nA, 40 nA and 170 nA conversions at each corner with
+  the macro's inner nodes saved placed every candidate. The reset switch's drive (`on`) falls through
+  vdd/2 0.22 ns after start's mid-fall, which is where both the conversion deck and the block runs
+  count from. From out = vref + V_os,cmp to hold the transistors took 17.64 ns at 4 nA at tt, and
+  the comparator's block run gives 17.67 ns. out settled on its ramp within 200 ns of the release.
+  What was left is the settled lag itself: out ran 29.3 to 29.6 ns behind the charge's ramp at tt,
+  where the model took (1 + Cp/Cf)/omega_u = 15.6 ns. Two figures of the `integ` block run do not
+  describe a ramp. omega_u is where the open-loop gain crosses unity, which the left-half-plane zero
+  of Rz and Cc lifts above the first stage's gm/Cc that sets a ramp's lag. And Cp comes from the k
+  channel, where vc moves pd and the input pair's gate-source capacitance rides on the tail, while
+  the photocurrent moves pd against a fixed vc and loads that capacitance as well. Scratch AC runs of
+  the integrating channel (f |A| at 1 MHz for gm/Cc, and the charge balance at pd from 1 to 3 MHz
+  for the capacitance there) give, on the cells' schematics:
+
+  | corner | open-loop crossing | gm/Cc | Cp, k channel | Cp, differential | lag from these | lag on the 40 nA ramp |
+  |---|---|---|---|---|---|---|
+  | tt | 16.42 MHz | 10.37 MHz | 61.1 fF | 98.3 fF | 30.5 ns | 29.9 ns |
+  | ss_cold | 10.14 MHz | 7.30 MHz | 62.5 fF | 95.9 fF | 40.9 ns | 38.6 ns |
+  | ff_hot | 22.44 MHz | 14.09 MHz | 61.5 fF | 102.1 fF | 24.1 ns | 23.6 ns |
+
+  Fix: the model's lag is tau = (1 + Cp/Cf)/omega_u + t_x. The term t_x is fitted to a sixth block
+  run, `lag`, the integrating channel released into 40 nA (0.4 V/us) until out reaches vref, about
+  5 s of CPU at a 1 ns step (0.03 ns from a 0.2 ns one). The large-signal equations take tau
+  whole, so t_x and SR are fitted in turn, SR on the 340 nA ramp as before. t_x is 14.30 ns at tt,
+  13.93 ns at ss_cold and 11.62 ns at ff_hot on the cells' schematics (make records at 79faa46), and
+  12.24, 12.04 and 9.63 ns on the drawn cells (signoff sim model at each corner). Runs: make records
+  at 79faa46 at tt, ss_cold and ff_hot (trim codes 15, 5 and 26), every point within 1 LSB and every
+  code the transistors' own:
+
+  | point | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | 34 pA, 9.51 MHz | 23, −34.2 ns | 23, −4.5 ns | 23, +29.6 ns |
+  | 400 pA, 9.51 MHz | 47, +47.4 ns | 47, −6.4 ns | 47, +47.7 ns |
+  | 4 nA, 9.51 MHz | 70, +1.16 ns | 70, +0.76 ns | 70, +0.16 ns |
+  | 40 nA, 9.51 MHz | 94, +0.03 ns | 94, +0.23 ns | 94, +0.06 ns |
+  | 170 nA, 80.8 MHz | 85, +0.26 ns | 84, +11.73 ns | 85, −0.37 ns |
+  | 340 nA, 80.8 MHz | 90, −0.20 ns | 87, −0.85 ns | 91, −0.03 ns |
+
+  Each cell gives the code and the model's trip time minus the transistors'. The 34 pA and 400 pA
+  runs take the 50 ns step, whose own error the step check measures at 400 pA: −0.047 % (−46.7 ns)
+  at tt and −0.049 % (−48.4 ns) at ff_hot, so at 400 pA the model lies within 1 ns of the 5 ns
+  reference. 34 pA has no 5 ns run (its trip comes after 1.17 ms). Its −34.2 ns (tt) and +29.6 ns
+  (ff_hot) are 0.003 % of the trip time, under the 50 ns step's error measured at 400 pA. The model bench on the drawn cells reads 70 against 70 at every corner, its trip time
+  +1.00 ns (tt), +0.44 ns (ss_cold) and +0.34 ns (ff_hot) from the transistors'.
+- **SR fitted again, and the large-signal law at ss_cold (open).** With the lag taken apart, SR is
+  4.43 V/us at tt, 1.84 V/us at ss_cold and 7.46 V/us at ff_hot (was 2.97, 1.76 and 3.58), and the
+  170 nA point, which no fit sees, lies within 0.4 ns at tt and ff_hot. At ss_cold the model trips
+  11.7 ns late there: at x = s/SR = 0.84 the tanh law's atanh(x)/x takes the lag from 38.6 to
+  56.4 ns, while the transistors follow the 1.55 V/us ramp about 44.7 ns behind it. A scratch 340 nA
+  run at ss_cold shows why. pd falls 200 mV under vc, x1 falls from 0.41 to 0.10 V to turn M5 off,
+  and out's slope rises to 1.75 V/us, dips to 1.35 V/us while x1 falls and ends at 2.2 V/us, so the
+  second stage, not the pair's tanh, limits out there. SR = I_tail/Cc (about 4.2 V/us at ss_cold,
+  6.7 V/us at tt) is not reached at any corner. A hard limit at SR in place of the tanh (scratch fit
+  on the same runs) gave −1.3, −2.5 and −0.9 ns at 170 nA, but it leaves out the pair's compression
+  seen at tt (v_id 68 mV at 3.3 V/us, against about 50 mV from gm/Cc), and one point cannot choose between
+  laws, so the tanh law stays. 11.7 ns is under one period at 80.8 MHz and under half a code there
+  (two periods a code at 84), so the point keeps its code. Next: a second-stage limit from its own
+  block run, checked at a third slope.
+- **The span was given where codes stop rising (design review E13).** At 340 nA in the short
+  exposure the codes lie 3.73 (tt), 6.73 (ss_cold) and 2.73 (ff_hot) LSB under the ideal line, while
+  the datasheet gave the span as the current at which the codes stop rising. Fix: the records give
+  the span over which the combined code (the base exposure below full scale, else the short one plus
+  β ln 8.5) lies within ±2 LSB of ideal and the base exposure trips before T_max, searched outwards
+  from 4 nA at 200 points a decade and bisected at each end. make records at 79faa46: 3.357 pA to
+  116.3 nA, 90.79 dB at tt; 3.340 pA to 105.2 nA, 89.97 dB at ss_cold; 3.334 pA to 142.0 nA,
+  92.59 dB at ff_hot. With the new lag the current where the codes stop rising moved to 777 nA at
+  tt (107.3 dB, was 110.9) and 495 nA at ff_hot. At ss_cold the tanh law's tail above the records'
+  last point lets the code creep from 87 to 88 between 340 nA and 4 uA, which the old figure reads
+  as 120.8 dB; it is kept in the records but no longer given as a span.
 
 ## The top of the span and the model's large-signal lag
 
