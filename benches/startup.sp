@@ -2,9 +2,30 @@ startup: bias start-up from the zero-current state with the supply up, and after
 * Stimulus: four copies of the bias with their loads, each on its own supply ramping through 1 Ohm
 * in 1 us (A, C) or 10 ms (B, D). A and B are held at zero current until 1 us after the ramp.
 * Load: the real comparator, idle, and the real ota in reset, each output metered by a 0 V source.
+* Start-up current: the extracted bias's devices carry no names, so XMS1 and XMS2 are read as bench
+* replicas of the same size, driven at the bias's own vbp, xs, vbn and vdd through unity-gain
+* sources, which the bias does not feel.
 * Figures: settle_us, the worst time from the release (A, B) or the ramp's end (C, D) to the last
 * exit from +-2 % of the final current; startup_inject_ua, the smaller of A's and B's peak current
 * in XMS1 after the release; startup_idle_ua, the largest start-up current at the end.
+
+* --- START-UP REPLICAS ---
+* inject and total read as volts across 1 Ohm, one volt an ampere
+.subckt startrep vdd vbn vbp xs inject total
+Evdd rvdd 0 vdd 0 1
+Evbn rvbn 0 vbn 0 1
+Evbp rvbp 0 vbp 0 1
+Exs rxs 0 xs 0 1
+Vinj rvbp dinj 0
+XMS1 dinj rxs 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Vpul pxs rxs 0
+XMS2 pxs rvbn rvdd rvdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Finj 0 inject Vinj 1
+Rinj inject 0 1
+Ftot1 0 total Vinj 1
+Ftot2 0 total Vpul 1
+Rtot total 0 1
+.ends startrep
 
 * --- SUPPLIES AND REFERENCES ---
 VsupA vsupA 0 PWL(0 0 1u {vdd})
@@ -39,6 +60,7 @@ RpA vcs inpA 1k
 RmA vrs inmA 1k
 XcA vddA 0 ldcmpA inpA inmA tripA comparator
 CtA tripA 0 5f
+XrA vddA xba.vbn xba.vbp xba.xs injA suA startrep
 
 * --- COPY B ---
 XbB vddB 0 ibotaB ibcmpB bias
@@ -51,6 +73,7 @@ RpB vcs inpB 1k
 RmB vrs inmB 1k
 XcB vddB 0 ldcmpB inpB inmB tripB comparator
 CtB tripB 0 5f
+XrB vddB xbb.vbn xbb.vbp xbb.xs injB suB startrep
 
 * --- COPY C ---
 XbC vddC 0 ibotaC ibcmpC bias
@@ -63,6 +86,7 @@ RpC vcs inpC 1k
 RmC vrs inmC 1k
 XcC vddC 0 ldcmpC inpC inmC tripC comparator
 CtC tripC 0 5f
+XrC vddC xbc.vbn xbc.vbp xbc.xs injC suC startrep
 
 * --- COPY D ---
 XbD vddD 0 ibotaD ibcmpD bias
@@ -75,13 +99,11 @@ RpD vcs inpD 1k
 RmD vrs inmD 1k
 XcD vddD 0 ldcmpD inpD inmD tripD comparator
 CtD tripD 0 5f
+XrD vddD xbd.vbn xbd.vbp xbd.xs injD suD startrep
 
 .control
 save i(VmoA) i(VmcA) i(VmoB) i(VmcB) i(VmoC) i(VmcC) i(VmoD) i(VmcD) v(vddA) v(vddB)
-save @n.xba.xms1.nsg13_lv_nmos[ids] @n.xbb.xms1.nsg13_lv_nmos[ids]
-save @n.xba.xms2.nsg13_hv_pmos[ids] @n.xbb.xms2.nsg13_hv_pmos[ids]
-save @n.xbc.xms1.nsg13_lv_nmos[ids] @n.xbc.xms2.nsg13_hv_pmos[ids]
-save @n.xbd.xms1.nsg13_lv_nmos[ids] @n.xbd.xms2.nsg13_hv_pmos[ids]
+save v(injA) v(injB) v(suA) v(suB) v(suC) v(suD)
 * 2 us step limit: the step control takes ns steps through each start, and settle_us lies within
 * 10 ns of a run limited to 20 ns (tt, 70 C) and within 1 % of one limited to 0.1 us (ss, 1.08 V, 0 C)
 tran 2u 10.03m 0 2u
@@ -125,12 +147,12 @@ meas tran eva find v(vddA) at=10.03m
 meas tran evb find v(vddB) at=10.03m
 
 * start-up currents
-let jxa = abs(@n.xba.xms1.nsg13_lv_nmos[ids])
-let jxb = abs(@n.xbb.xms1.nsg13_lv_nmos[ids])
-let sua = abs(@n.xba.xms2.nsg13_hv_pmos[ids]) + jxa
-let sub = abs(@n.xbb.xms2.nsg13_hv_pmos[ids]) + jxb
-let suc = abs(@n.xbc.xms2.nsg13_hv_pmos[ids]) + abs(@n.xbc.xms1.nsg13_lv_nmos[ids])
-let sud = abs(@n.xbd.xms2.nsg13_hv_pmos[ids]) + abs(@n.xbd.xms1.nsg13_lv_nmos[ids])
+let jxa = abs(v(injA))
+let jxb = abs(v(injB))
+let sua = abs(v(suA))
+let sub = abs(v(suB))
+let suc = abs(v(suC))
+let sud = abs(v(suD))
 meas tran ja max jxa from=2u to=4u
 meas tran jb max jxb from=10.001m to=10.003m
 meas tran qa find sua at=10.03m
