@@ -240,7 +240,8 @@ if okv = 1
   echo "settle_ramp_us = $&sr"
   echo "settle_us = $&sw"
 else
-  echo "startup_bias: zero state not held, supply not up at the release, or a final current out of 0.3-3 uA or not steady: no figure"
+  echo "startup_bias: zero state not held, supply not up at the release, or a final current"
+  echo "out of 0.3-3 uA or not steady: no figure"
 end
 .endc
 .end

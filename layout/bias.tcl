@@ -51,7 +51,8 @@ proc span {length fingers} { expr {$fingers * ($length + 0.38)} }
 proc gate_pad {geometry k length} {
     set x [lindex [dict get $geometry gates] $k]
     set y [dict get $geometry gate_y]
-    list [expr {$x - $length / 2.0 + 0.06}] [expr {$y - 0.105}] [expr {$x + $length / 2.0 - 0.06}] [expr {$y + 0.105}]
+    set half [expr {$length / 2.0 - 0.06}]
+    list [expr {$x - $half}] [expr {$y - 0.105}] [expr {$x + $half}] [expr {$y + 0.105}]
 }
 
 # Contact strip to a horizontal line on Metal1, 0.3 um wide
@@ -67,7 +68,8 @@ proc strip_down {geometry k y} {
 }
 
 proc label_net {name layer x y} {
-    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] \
+        [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
     label $name c $layer
 }
 
@@ -135,23 +137,23 @@ set x_bars 6.5                  ;# left end of the bars
 # no net on a contact, so the row is five diffusions; each island's contacts are listed with
 # their nets. The dummies' gates sit on ns with both their contacts.
 set islands {
-    {2 {dummy b b} {ns ns vbp ns}}
-    {1 {a} {vss vbn}}
-    {1 {b b b b} {ns vbp ns vbp ns}}
-    {1 {a} {vbn vss}}
-    {1 {b b dummy} {ns vbp ns ns}}
+    {{dummy b b} {ns ns vbp ns}}
+    {{a} {vss vbn}}
+    {{b b b b} {ns vbp ns vbp ns}}
+    {{a} {vbn vss}}
+    {{b b dummy} {ns vbp ns ns}}
 }
 set row {}
 set x $x_left
 set index 0
 foreach island $islands {
-    lassign $island - roles nets
+    lassign $island roles nets
     set fingers [llength $roles]
     # the first contact sits 0.15 um inside the diffusion
     set geometry [device xmn$index sg13_lv_nmos [expr {$x + 0.15}] [expr {$y_row + 0.72}] \
         $multiplier_length $fingers w $multiplier_finger topc 1 botc 0]
     lappend row [list $geometry $roles $nets]
-    # the next island's diffusion starts island_gap after this one's, which is 0.3 um wider than its contacts' span
+    # a diffusion is 0.3 um wider than its contacts' span
     set x [expr {$x + [span $multiplier_length $fingers] + 0.3 + $island_gap}]
     incr index
 }
@@ -207,8 +209,8 @@ set risers {}
 foreach {name size} [list xmo1 $copy_ota xmo2 $copy_cmp] {
     set fingers [dict get $size nf]
     set finger [expr {double([dict get $size w]) / $fingers}]
-    set geometry [device $name sg13_lv_nmos [expr {$x + 0.15}] $y_copy_gate $multiplier_length $fingers \
-        w $finger topc 0 botc 1]
+    set geometry [device $name sg13_lv_nmos [expr {$x + 0.15}] $y_copy_gate \
+        $multiplier_length $fingers w $finger topc 0 botc 1]
     set strips [dict get $geometry strips]
     set drains {}
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -220,16 +222,20 @@ foreach {name size} [list xmo1 $copy_ota xmo2 $copy_cmp] {
         }
     }
     set centre [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0}]
-    hwire metal2 [dict get $geometry y] [expr {min([lindex $drains 0], $centre)}] [expr {max([lindex $drains end], $centre)}]
-    stack $centre [dict get $geometry y] 2 3
-    lappend risers $centre [dict get $geometry y]
+    set y [dict get $geometry y]
+    hwire metal2 $y [expr {min([lindex $drains 0], $centre)}] \
+        [expr {max([lindex $drains end], $centre)}]
+    stack $centre $y 2 3
+    lappend risers $centre $y
     set x [expr {[lindex $strips end] + 0.15 + 1.5}]
 }
 
 # XMS3 (xs, vss) and XMS1 (vss, vbp), on the copies' gate row
-set sense_device [device xms3 sg13_lv_nmos $x_xs $y_copy_gate [dict get $sense l] 1 w [dict get $sense w] topc 0 botc 1]
+set sense_device [device xms3 sg13_lv_nmos $x_xs $y_copy_gate [dict get $sense l] 1 \
+    w [dict get $sense w] topc 0 botc 1]
 set x_inject [expr {[lindex [dict get $sense_device strips] end] + 2.0}]
-set inject_device [device xms1 sg13_lv_nmos $x_inject $y_copy_gate [dict get $inject l] 1 w [dict get $inject w] topc 0 botc 1]
+set inject_device [device xms1 sg13_lv_nmos $x_inject $y_copy_gate [dict get $inject l] 1 \
+    w [dict get $inject w] topc 0 botc 1]
 strip_to $sense_device 1 $y_strap
 strip_to $inject_device 0 $y_strap
 set x_vbp [lindex [dict get $inject_device strips] 1]
@@ -280,7 +286,6 @@ rect nsc 0.7 [expr {$height - 1.3}] [expr {$width - 0.7}] [expr {$height - 0.7}]
 # RESISTOR
 # Six horizontal bars, bottom to top: dummy, XR1 to XR4, dummy. ns enters XR1 at the left, the
 # chain turns at alternate ends and leaves XR4 at the left on vss; the dummies' heads go to vss.
-set bar_cell {}
 set heads {}
 for {set k 0} {$k < 6} {incr k} {
     set name [expr {$k == 0 || $k == 5 ? "xrd$k" : "xr$k"}]
@@ -298,30 +303,42 @@ for {set k 0} {$k < 6} {incr k} {
     set length [expr {abs($xa - $xb)}]
     lappend heads [list [expr {$x_bars + 0.15}] [expr {$x_bars + 0.15 + $length}] $y]
 }
-proc head_link {x y1 y2} { rect metal1 [expr {$x - 0.145}] [expr {$y1 - 0.23}] [expr {$x + 0.145}] [expr {$y2 + 0.23}] }
+
+# Metal1 over the heads from y1 to y2 at x
+proc head_link {x y1 y2} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y1 - 0.23}] [expr {$x + 0.145}] [expr {$y2 + 0.23}]
+}
+
 lassign [lindex $heads 0] x_head_left x_head_right
 set y_head [lmap head $heads { lindex $head 2 }]
 # dummy at the bottom, both heads down to the strap
 foreach x [list $x_head_left $x_head_right] {
     head_link $x $y_strap [lindex $y_head 0]
 }
+
+# chain
 head_link $x_head_right [lindex $y_head 1] [lindex $y_head 2]
 head_link $x_head_left [lindex $y_head 2] [lindex $y_head 3]
 head_link $x_head_right [lindex $y_head 3] [lindex $y_head 4]
 head_link $x_head_left [lindex $y_head 4] [lindex $y_head 5]
 head_link $x_head_right [lindex $y_head 5] [lindex $y_head 5]
+
 # vss from XR4 and the top dummy down to the strap on Metal2, over the links
 foreach x [list $x_head_left $x_head_right] {
     stack $x [lindex $y_head 5] 1 2
     vwire metal2 $x $y_strap [lindex $y_head 5]
     stack $x $y_strap 1 2
 }
+
+# ns in at XR1's left head
 vwire metal3 $x_ns $y_ns [lindex $y_head 1]
 stack $x_ns [lindex $y_head 1] 1 3
 hwire metal1 [lindex $y_head 1] $x_ns $x_head_left 0.29
 label_net r1 metal1 $x_head_right [expr {([lindex $y_head 1] + [lindex $y_head 2]) / 2.0}]
 label_net r2 metal1 $x_head_left [expr {([lindex $y_head 2] + [lindex $y_head 3]) / 2.0}]
 label_net r3 metal1 $x_head_right [expr {([lindex $y_head 3] + [lindex $y_head 4]) / 2.0}]
+
+# EXTBlock over the bars, their poly grown by 0.18 um
 set bar_half [expr {$bar_width / 2.0 + 0.18}]
 set bar_rect [list [expr {$x_head_left - 0.33}] [expr {[lindex $y_head 0] - $bar_half}] \
     [expr {$x_head_right + 0.33}] [expr {[lindex $y_head end] + $bar_half}]]
@@ -344,6 +361,7 @@ for {set k 0} {$k <= 10} {incr k} {
         vbn { strip_down $pmos $k $y_vbn_top }
     }
 }
+# dummies' gates to their outer contacts
 foreach {k outer} {0 0 9 10} {
     lassign [gate_pad $pmos $k $mirror_length] x1 y1 x2 y2
     set x [lindex $strips $outer]
@@ -398,7 +416,8 @@ port_label vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
 port_label vss 2 metal1 0 0 $width 2.0
 set index 3
 foreach name {ib_ota ib_cmp} x $pins {
-    port_label $name $index metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
+    port_label $name $index metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] \
+        [expr {$x + 0.2}] $height
     incr index
 }
 
