@@ -389,11 +389,17 @@ def _levels(netlist):
     return levels(netlist)
 
 
+def _core_node(netlist, name):
+    from phologq.conversion import core_node
+    return core_node(netlist, name)
+
+
 def deck_integ(header, netlist, code, root):
     """Integrating channel: k = 1 + Cp/Cf (out over pd with vc moving), Zt = out/I_pd at 1 kHz (Cf), the
     OTA's open-loop unity-gain frequency, and the integrating noise at the comparator input. A start
     pulse clears the latches, a bench switch leaves out 0.2 V above pd once the reset has opened, and
     a 1e15 H path stands for that DC point; it is open at every analysis frequency."""
+    out = _core_node(netlist, "out")
     lines = [f"* model block run: integrating channel at trim code {code}", header.rstrip(),
              netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
         "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, start falls at ~1 us",
@@ -402,7 +408,7 @@ def deck_integ(header, netlist, code, root):
         "* channel z: AC current out of pd (the photocurrent's small signal); its noise run too",
         "Rrz vrin rinz 1k", "Xz vdd 0 rinz pdz st t0 t1 t2 t3 t4 holdz channel", "Chz holdz 0 5f",
         "Cpdz pdz 0 50f", "Rpdz pdz 0 10T", "Iacz pdz 0 0 AC 1",
-        "Sbz xz.xcore.out nbz sk 0 swkick", "Lbz xz.xcore.out nbz 1e15", "Vbz nbz pdz 0.2",
+        f"Sbz xz.{out} nbz sk 0 swkick", f"Lbz xz.{out} nbz 1e15", "Vbz nbz pdz 0.2",
         "Rtcz xz.trip 0 1k",
         "* channel k: AC in series with its own reference, so vc moves and its DC point does not:",
         "* out/pd = 1 + Cp/Cf (each instance on its own supply: an AC excitation of one must not",
@@ -410,7 +416,7 @@ def deck_integ(header, netlist, code, root):
         "Vrink vrink 0 {vrefin} AC 1", "Rrk vrink rink 1k",
         "Xk vddk 0 rink pdk st t0k t1k t2k t3k t4k holdk channel", "Chk holdk 0 5f",
         "Cpdk pdk 0 50f", "Rpdk pdk 0 10T",
-        "Sbk xk.xcore.out nbk sk 0 swkick", "Lbk xk.xcore.out nbk 1e15", "Vbk nbk pdk 0.2",
+        f"Sbk xk.{out} nbk sk 0 swkick", f"Lbk xk.{out} nbk 1e15", "Vbk nbk pdk 0.2",
         "Rtck xk.trip 0 1k",
         "* the OTA from its own bias in unity feedback, out 0.2 V above inn (mid-ramp), a test",
         "* source in the loop: its open-loop gain is -v(outo)/v(inno), inn being a gate; load: Cf in",
@@ -429,18 +435,18 @@ def deck_integ(header, netlist, code, root):
         "end",
         "let vcexp = v(vrink) / 3",
         "let kok = (abs(v(xk.vc) - vcexp) lt 0.1*vcexp) * (abs(v(pdk) - v(xk.vc)) lt 0.02)",
-        "let kok = kok * (v(xk.xcore.out) gt 0.3) * (v(xk.xcore.out) lt 0.7)",
+        f"let kok = kok * (v(xk.{out}) gt 0.3) * (v(xk.{out}) lt 0.7)",
         "if kok = 0",
         "  echo \"error: the k channel is off its operating point\"",
         "  quit 1",
         "end",
-        "let outop = v(xz.xcore.out)",
+        f"let outop = v(xz.{out})",
         "echo \"out_op = $&outop\"",
         f"ac lin 1 {F_ZT:g} {F_ZT:g}",
-        "let zt = abs(v(xz.xcore.out))",
+        f"let zt = abs(v(xz.{out}))",
         "echo \"zt_1k = $&zt\"",
         "ac lin 1 1k 1k",
-        "let kk = abs(v(xk.xcore.out) / v(pdk))",
+        f"let kk = abs(v(xk.{out}) / v(pdk))",
         "echo \"k_noise_gain = $&kk\"",
         "ac dec 20 10 1g",
         "let gol = vdb(outo) - vdb(inno)",
@@ -448,7 +454,7 @@ def deck_integ(header, netlist, code, root):
         "meas ac a0 find gol at=10",
         "echo \"fu_ota = $&fu\"",
         "echo \"a0_ota_db = $&a0\"",
-        "noise v(xz.xcore.out, xz.vref) Vrink dec 10 13.5 10g",
+        f"noise v(xz.{out}, xz.vref) Vrink dec 10 13.5 10g",
         "let vn = onoise_total",
         "echo \"vn_int_v = $&vn\"",
         ".endc", ".end"]
@@ -458,6 +464,7 @@ def deck_integ(header, netlist, code, root):
 def deck_release(header, netlist, code, root):
     """The channel in reset, then released with no photocurrent (the 50 fF, 10 TOhm photodiode only):
     out's reset level, the level after release (charge injection), vc and vref at the trim code."""
+    out = _core_node(netlist, "out")
     lines = [f"* model block run: reset and release at trim code {code}", header.rstrip(),
              netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
         "Rrin vrin vrefin 1k",
@@ -466,12 +473,12 @@ def deck_release(header, netlist, code, root):
         "Cpd pd 0 50f", "Rpd pd 0 10T",
         "Xch vdd 0 vrefin pd start t0 t1 t2 t3 t4 hold channel", "Chold hold 0 5f",
         ".control",
-        "save v(xch.xcore.out) v(xch.vc) v(xch.vref) v(hold) v(vdd)",
+        f"save v(xch.{out}) v(xch.vc) v(xch.vref) v(hold) v(vdd)",
         "tran 1n 1.2u",
-        "meas tran out_rst avg v(xch.xcore.out) from=0.5u to=0.6u",
+        f"meas tran out_rst avg v(xch.{out}) from=0.5u to=0.6u",
         "meas tran vc_rel avg v(xch.vc) from=0.5u to=0.6u",
-        "meas tran out_rel avg v(xch.xcore.out) from=1.0u to=1.1u",
-        "meas tran out_rel2 avg v(xch.xcore.out) from=1.1u to=1.2u",
+        f"meas tran out_rel avg v(xch.{out}) from=1.0u to=1.1u",
+        f"meas tran out_rel2 avg v(xch.{out}) from=1.1u to=1.2u",
         "meas tran vref_rel avg v(xch.vref) from=1.0u to=1.2u",
         "meas tran hold_max max v(hold) from=0.65u to=1.2u",
         "echo \"out_rst = $&out_rst\"", "echo \"out_rel = $&out_rel\"", "echo \"out_rel2 = $&out_rel2\"",
@@ -563,6 +570,7 @@ def _ramp_deck(header, netlist, code, current, names, tstep, t_stop):
     """The release run with a photocurrent flowing (reset through the switch, then released): the
     time out takes to reach vref, and the highest hold until then, which must stay low."""
     t_ramp, hold = names
+    out = _core_node(netlist, "out")
     lines = [f"* model block run: the integrator on the {current * 1e9:g} nA ramp at trim code {code}",
              header.rstrip(), netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
         "Rrin vrin vrefin 1k",
@@ -570,9 +578,9 @@ def _ramp_deck(header, netlist, code, current, names, tstep, t_stop):
         f"Ipd pd 0 {current:g}", "Cpd pd 0 50f", "Rpd pd 0 10T",
         "Xch vdd 0 vrefin pd start t0 t1 t2 t3 t4 hold channel", "Chold hold 0 5f",
         ".control",
-        "save v(xch.xcore.out) v(xch.vref) v(hold) v(vdd)",
+        f"save v(xch.{out}) v(xch.vref) v(hold) v(vdd)",
         f"tran {tstep:g} {t_stop:g}",
-        "let over = v(xch.xcore.out) - v(xch.vref)",
+        f"let over = v(xch.{out}) - v(xch.vref)",
         "meas tran tx when over=0 rise=1 from=0.61u",
         "meas tran hr max v(hold) from=0.61u to=$&tx",
         f"let tr = tx - {T_RELEASE:g}",
