@@ -19,19 +19,19 @@ XMOB ibob nb 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
 XMCB ibcb nb 0 0 sg13_lv_nmos w=2u l=4u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
 
 * --- REFERENCES ---
-* the string's Thevenin voltages and source resistances (33.6 kOhm at vc, 30.9 and 19.6 kOhm at
+* the string's Thevenin voltages and source resistances (33.6 kOhm at vc, 31.0 and 19.5 kOhm at
 * codes 0 and 31) with the dac's filters; the tap tree's on-resistance is left out
-Evc vcs 0 vrin 0 {50.33/151}
-Evr0 vr0s 0 vrin 0 {(50.33 + 57.32)/151}
-Evr31 vr31s 0 vrin 0 {(50.33 + 57.32 + 31*0.654)/151}
+Evc vcs 0 vrin 0 {50.34/151.01}
+Evr0 vr0s 0 vrin 0 {(50.34 + 57.21)/151.01}
+Evr31 vr31s 0 vrin 0 {(50.34 + 57.21 + 31*0.661)/151.01}
 Vrin vrin 0 {vrefin}
 Rvca vcs vca 33.6k
 XCVCA vca 0 cap_cmim w=41u l=41u
 Rvcb vcs vcb 33.6k
 XCVCB vcb 0 cap_cmim w=41u l=41u
-Rvr0 vr0s vref0 30.9k
+Rvr0 vr0s vref0 31.0k
 XCVR0 vref0 0 cap_cmim w=37u l=37u
-Rvr31 vr31s vref31 19.6k
+Rvr31 vr31s vref31 19.5k
 XCVR31 vref31 0 cap_cmim w=37u l=37u
 
 * --- PHOTODIODES ---

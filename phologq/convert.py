@@ -9,7 +9,7 @@ from phologq.coderule import FULL_SCALE, I_MIN, ideal_code, trip_time
 
 USAGE = ("usage: python3 -m phologq.convert CURRENT [--corner NAME] [--trim CODE] [--out FOLDER] [--check]"
          "   (make convert I=4n CORNER=tt TRIM=13)")
-CELLS = ("bias", "dac", "ota", "resetsw", "comparator")
+CELLS = ("bias", "dac_string", "dac_tree", "dac", "ota", "resetsw", "comparator")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3}
 
 # Accept a little beyond the channel's 3.4 pA to 40 nA, where the code holds at 0 or at full scale, and
