@@ -37,6 +37,9 @@ build/layout/%.mag: layout/%.tcl layout/lib/draw.tcl layout/lib/extblock.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
 	@test build/layout/$*.mag -nt layout/$*.tcl || { cat build/layout/$*.log; echo "layout: $* not written"; exit 1; }
 build/layout/core.mag: $(LAYOUT_CELLS:%=build/layout/%.mag)
+# dac.tcl writes the string and the tree as well, which the dac places side by side
+build/layout/dac_string.mag build/layout/dac_tree.mag: build/layout/dac.mag
+	@test -f $@ || { echo "layout: $@ not written by dac.tcl"; exit 1; }
 
 # picture of the drawn core
 PYTHON_EXE ?= python3
