@@ -49,3 +49,18 @@ def test_noise_prints_nothing_when_the_k_channel_is_off_its_point(tmp_path):
     assert "Doing analysis at TEMP" in log
     assert not figures(log, "vn_mv")
     assert "k channel is off its operating point" in log
+
+
+def test_dacspan_prints_nothing_when_a_trim_pin_is_off_its_level(tmp_path):
+    # a second 1 kOhm from t0 to ground halves its high level, so every odd code fails the guard
+    log = run_deck(tmp_path, "dacspan.sp", lambda s: s.replace("Rt0 s0 t0 1k", "Rt0 s0 t0 1k\nRt0g t0 0 1k"))
+    assert "Doing analysis at TEMP" in log
+    assert not figures(log, "span_mv")
+    assert "an operating point failed its checks" in log
+
+
+def test_dacspan_prints_its_figures_on_the_schematic(tmp_path):
+    # the unchanged circuit (the helper needs an edit, so the source's 1k is written out)
+    log = run_deck(tmp_path, "dacspan.sp", lambda s: s.replace("Rrin vrin vrefin 1k", "Rrin vrin vrefin 1000"))
+    assert figures(log, "span_mv")
+    assert figures(log, "steps_not_positive")
