@@ -15,10 +15,9 @@ set cap_length 30.0
 # Every cell is 40 um tall on a vss rail (y 0 to 2) and a vdd rail (y 38 to 40). The string's
 # taps leave its right edge on Metal4, one track each, and enter the tree's left edge on the same
 # tracks, so that the two cells sit side by side with the taps wired in order. The tracks run
-# between a Metal3 vss plane and the filters' Metal5 bottom plates: their coupling lands on vss,
-# not on the string's bars or the tree's nodes, which keeps the extracted netlist sparse enough
-# for the channel's long transients. The plane is 24 um wide (30 um would need slits) and keeps
-# 0.6 um from the tree's gate lines.
+# between a Metal3 vss plane and the filters' Metal5 bottom plates, so that the trim lines and the
+# tree's nodes below them couple to vss rather than to the taps. The plane is 24 um wide (30 um
+# would need slits) and keeps 0.6 um from the tree's gate lines.
 set y_plane_bottom 8.0
 set y_plane_top 32.35
 set height 40.0
@@ -249,31 +248,6 @@ for {set k 0} {$k <= 31} {incr k} {
 }
 via1 [gap_x 0] $y_middle_top
 via1 [gap_x 31] $y_upper_top
-
-# BAR SHIELDS
-# Extraction gives each bar's body a node of its own, coupled to whatever runs near it. Those
-# nodes, coupled to the tap risers beside them, filled the simulator's matrix and made the
-# channel's transients four times slower, so the bodies lie under Metal1 sheets on vss, which
-# also cover the gaps where the risers run.
-proc sheet {first last y1 y2 y_tie} {
-    set x1 [expr {[column_x $first] - 0.73}]
-    set x2 [expr {[column_x $last] + 0.73}]
-    rect metal1 $x1 $y1 $x2 $y2
-    for {set column $first} {$column <= $last} {incr column 4} {
-        via1 [column_x $column] $y_tie
-        pad metal2 [column_x $column] $y_tie 0.3 0.5
-        pad via2 [column_x $column] $y_tie 0.2 0.2
-    }
-}
-sheet 1 17 [expr {$y_group + 0.4}] [expr {[lindex $lower 0 2] - 0.4}] 20.0
-sheet 29 31 [expr {$y_group + 0.4}] [expr {$y_upper_top - 0.4}] 20.0
-rect metal1 [expr {[column_x 1] - 0.73}] [expr {$y_step + 0.4}] [expr {[column_x 31] + 0.73}] [expr {$y_step_top - 0.4}]
-foreach column {1 9 17 25 31} {
-    set x [column_x $column]
-    via1 $x 36.0
-    vwire metal2 $x [expr {$y_plane_top - 0.2}] 36.0 0.26
-    via2 $x [expr {$y_plane_top - 0.2}]
-}
 
 # VC
 # From the joint in gap 9 along the bottom to the left edge, then up to the pin and to the
