@@ -40,12 +40,14 @@ build/layout/core.mag: $(LAYOUT_CELLS:%=build/layout/%.mag)
 # dac.tcl writes the string and the tree as well, which the dac places side by side
 build/layout/dac_string.mag build/layout/dac_tree.mag: build/layout/dac.mag
 	@test -f $@ || { echo "layout: $@ not written by dac.tcl"; exit 1; }
+build/layout/channel.mag: build/layout/bias.mag build/layout/dac.mag build/layout/core.mag
 
-# picture of the drawn core
+# pictures of the drawn core and macro
 PYTHON_EXE ?= python3
 layout-png: layout
-	cd build/layout && echo "load core; select top cell; gds write core.gds; quit -noprompt" | $(MAGIC) >core_gds.log 2>&1
-	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/core.gds doc/core_layout.png
+	for cell in core channel; do \
+	  (cd build/layout && echo "load $$cell; select top cell; gds write $$cell.gds; quit -noprompt" | $(MAGIC) >$${cell}_gds.log 2>&1) && \
+	  $(PYTHON_EXE) doc/plots/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # CHECKS
 
@@ -105,8 +107,10 @@ crossings: rtl layout
 	    > build/records/crossings_$$c.txt 2>&1 || failed=1; cat build/records/crossings_$$c.txt; done; \
 	exit $$failed
 
-# the largest time step of the macro-alone conversion against a 2 ns reference, at every corner
-stepcheck:
+# the largest time step of the conversion on the extracted macro alone against a 2 ns reference, at
+# every corner
+stepcheck: layout
+	signoff extract signoff/channel.toml channel
 	$(PYTHON) -m phologq.stepcheck
 
 clean:

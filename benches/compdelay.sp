@@ -4,6 +4,8 @@ compdelay: comparator delay on the integrator's own 0.4 V/us ramp, at trim codes
 * Figure: delay_ns, the worse of the two, from v(out) = v(vref) to trip crossing vdd/2.
 .include spice/core.spice
 .include spice/channel.spice
+* KLU: the extracted string's matrix factors seven times faster than with the default solver
+.option klu
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Vrin vrin 0 {vrefin}

@@ -5,6 +5,9 @@ noise: noise at the comparator input, rms, without photocurrent shot noise -- an
 * Figure: vn_mv, the reset, integrating and comparator terms summed in power.
 .include spice/core.spice
 .include spice/channel.spice
+* KLU for the transient operating points of the extracted macro (seven times faster than the
+* default solver); the .noise runs go back to the default solver, since under KLU they print nothing
+.option klu
 .param kret = 1.6
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
@@ -125,6 +128,7 @@ let gcmp = abs(v(xcn.o1))
 set gval = $&gcmp
 
 * noise terms
+option sparse
 noise v(xi.xcore.out, xi.vref) Vrini dec 10 13.5 10g
 let vn_int = onoise_total * 1e3
 set vint = $&vn_int
@@ -133,6 +137,7 @@ let vn_cmp = inoise_total * 1e3
 set vcmp = $&vn_cmp
 alterparam kret = $kval
 reset
+option sparse
 noise v(ret) Vrini dec 10 13.5 10g
 let vn_rst = onoise_total * 1e3
 let vn = sqrt($vint^2 + $vcmp^2 + vn_rst^2)

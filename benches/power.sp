@@ -4,6 +4,8 @@ power: power of the analog blocks and the string, from a transient over conversi
 * Figure: p_uw, the average over 2-22 us of the supply power plus the power into the vrefin pin.
 .include spice/core.spice
 .include spice/channel.spice
+* KLU: the extracted string's matrix factors seven times faster than with the default solver
+.option klu
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Vrin vrin 0 {vrefin}

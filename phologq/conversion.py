@@ -22,6 +22,12 @@ TSTEP = 2e-9                   # s
 ANALOG_TSTEP = 5e-9            # s
 TIMEOUT = 1800                 # s, a guard against a hung co-simulation; a run that hits it fails
 
+# Transients of the extracted macro take KLU. Magic gives each rppd body of the string its own node,
+# coupled by a few aF to the taps, and ngspice's default solver spent seven times as long factoring
+# that matrix (compdelay deck at tt: 160 s against 23 s, delay_ns the same to 1 ps). A .noise
+# analysis goes back to the default solver (option sparse), since under KLU it prints nothing.
+KLU = ["* KLU for the extracted macro's matrix", ".option klu"]
+
 
 @dataclass
 class Conversion:
@@ -132,7 +138,7 @@ def deck(header, netlist, *, vdd, i_pd, code, f_clk=F_PRI, restart_at=None, cond
         "* which the transient stopped with 'timestep too small' where start falls once the OTA's output",
         "* carries its MIM load",
         ".option rshunt=1e15",
-    ]
+    ] + KLU
     if logic:
         lines += cosim.cosim_lines(vdd, "clk", "start", "hold", "done",
                                    [f"d{i}" for i in range(7, -1, -1)], vvp=VVP)

@@ -389,6 +389,11 @@ def _levels(netlist):
     return levels(netlist)
 
 
+def _klu():
+    from phologq.conversion import KLU
+    return KLU
+
+
 def _core_node(netlist, name):
     from phologq.conversion import core_node
     return core_node(netlist, name)
@@ -401,7 +406,7 @@ def deck_integ(header, netlist, code, root):
     a 1e15 H path stands for that DC point; it is open at every analysis frequency."""
     out = _core_node(netlist, "out")
     lines = [f"* model block run: integrating channel at trim code {code}", header.rstrip(),
-             netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
+             netlist.rstrip()] + _levels(netlist) + _klu() + _bench_common(code) + [
         "* start pulse: a bench capacitor charged to vdd decays through 1 kOhm, start falls at ~1 us",
         "Cks sk 0 1.5n", "Rks sk 0 1k noisy=0", "Rst sk st 1k",
         ".model swkick sw vt=0.1 vh=0.02 ron=1 roff=1e15",
@@ -454,6 +459,8 @@ def deck_integ(header, netlist, code, root):
         "meas ac a0 find gol at=10",
         "echo \"fu_ota = $&fu\"",
         "echo \"a0_ota_db = $&a0\"",
+        "* KLU prints no .noise result: back to the default solver",
+        "option sparse",
         f"noise v(xz.{out}, xz.vref) Vrink dec 10 13.5 10g",
         "let vn = onoise_total",
         "echo \"vn_int_v = $&vn\"",
@@ -466,7 +473,7 @@ def deck_release(header, netlist, code, root):
     out's reset level, the level after release (charge injection), vc and vref at the trim code."""
     out = _core_node(netlist, "out")
     lines = [f"* model block run: reset and release at trim code {code}", header.rstrip(),
-             netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
+             netlist.rstrip()] + _levels(netlist) + _klu() + _bench_common(code) + [
         "Rrin vrin vrefin 1k",
         "* start high (reset, latch cleared) until 0.6 us, then low; 1 kOhm, 1 ns edge, 10 fF",
         "Vst sts 0 PWL(0 {vdd} 0.6u {vdd} 0.601u 0)", "Rst sts start 1k", "Cst start 0 10f",
@@ -572,7 +579,7 @@ def _ramp_deck(header, netlist, code, current, names, tstep, t_stop):
     t_ramp, hold = names
     out = _core_node(netlist, "out")
     lines = [f"* model block run: the integrator on the {current * 1e9:g} nA ramp at trim code {code}",
-             header.rstrip(), netlist.rstrip()] + _levels(netlist) + _bench_common(code) + [
+             header.rstrip(), netlist.rstrip()] + _levels(netlist) + _klu() + _bench_common(code) + [
         "Rrin vrin vrefin 1k",
         "Vst sts 0 PWL(0 {vdd} 0.6u {vdd} 0.601u 0)", "Rst sts start 1k", "Cst start 0 10f",
         f"Ipd pd 0 {current:g}", "Cpd pd 0 50f", "Rpd pd 0 10T",

@@ -7,10 +7,19 @@ from phologq import conversion, convert
 REFERENCE = 2e-9               # s, the reference run's largest step
 TOLERANCE = 5e-4               # relative, on the trip time
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# the drawn macro, flat, as `signoff extract signoff/channel.toml channel` writes it
+EXTRACTED = conversion.ROOT / "build" / "extracted" / "channel.spice"
 
 
-def one(corner, conditions, tstep):
-    """Trip time and wall time (s) of one 4 nA conversion at trim code 16, macro alone.
+def macro_netlist():
+    """The extracted macro, flat: the deck needs no other cell."""
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"stepcheck: {EXTRACTED} is missing: run make stepcheck, which extracts it")
+    return EXTRACTED.read_text()
+
+
+def one(corner, conditions, tstep, netlist):
+    """Trip time and wall time (s) of one 4 nA conversion at trim code 16, the extracted macro alone.
 
     conditions is (temp, vdd), or None for the corner's own supply and temperature.
     """
@@ -20,17 +29,18 @@ def one(corner, conditions, tstep):
     vdd = conditions[1] if conditions else float(header.split(".param vdd=")[1].split()[0])
 
     start = time.monotonic()
-    conv = conversion.run(folder, name, header, convert.cells_netlist(), vdd=vdd, i_pd=4e-9, code=16,
+    conv = conversion.run(folder, name, header, netlist, vdd=vdd, i_pd=4e-9, code=16,
                           logic=False, tstep=tstep)
     return conv.t_trip, time.monotonic() - start
 
 
 def main(argv):
+    netlist = macro_netlist()
     steps = [float(a) * 1e-9 for a in argv] or [5e-9, 10e-9, 20e-9]
     cases = [(c, cond) for c in CORNERS for cond in ((27, 1.2), None)]
     jobs = [(c, cond, s) for c, cond in cases for s in [REFERENCE] + steps]
     with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda j: (j, _safe(*j)), jobs))
+        results = list(pool.map(lambda j: (j, _safe(*j, netlist)), jobs))
     got = {j: r for j, r in results}
 
     # error against the reference
