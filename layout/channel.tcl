@@ -59,7 +59,6 @@ proc macro_pin {name index layer x1 y1 x2 y2 class use} {
 set row_height 40.0
 set x_start 1.0                 ;# start and hold columns on the left edge
 set x_hold 2.2
-set x_dac 6.0
 set x_core 4.0
 set y_core 46.4
 set core_width [cell_width core]
@@ -79,6 +78,8 @@ set bias_ports [ports_of bias]
 set core_ports [ports_of core]
 set dac_width [cell_width dac]
 set bias_width [cell_width bias]
+# the dac's vc pin straight under the core's vc entry, clear of the hold column
+set x_dac [expr {max($x_hold + 3.0, [port_x $core_ports vc $x_core] - [port_x $dac_ports vc 0])}]
 # The bias sits at the right end of the row, 2 um in from the edge for the vss strap.
 set width [expr {max([column 5] + 2.9, $x_dac + $dac_width + 0.6 + $bias_width + 2.0)}]
 set x_bias [expr {$width - 2.0 - $bias_width}]
@@ -118,7 +119,7 @@ rect metal1 [expr {$x_core + $core_width - 0.1}] [expr {$y_core + 1.5}] $x_plate
 rect metal1 [expr {$width - 1.5}] 0 $width 40.6
 
 # VC
-# Straight up from the string's filter to the core's entry, between two vss wires
+# Up from the string's filter to the core's entry, between two vss wires
 
 set x_vc_dac [port_x $dac_ports vc $x_dac]
 set x_vc_core [port_x $core_ports vc $x_core]
