@@ -2,8 +2,9 @@ phologq design review
 =====================
 
 We keep one table for every finding of the reviews of the plan: the first review (R1 to R11), the
-second review's cases on the logic and the noise bench (S1 to S4), and the second round read against
-the landed design (D1 to D11). Each row gives the failing case, its severity, the fix or the reason
+second review's cases on the logic and the noise bench (S1 to S4), the second round read against
+the landed design (D1 to D11), and the third round on the whole macro and the 16-pixel column (E1 to
+E13, with C1 for a design choice of that work that changes the plan). Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. A row whose part is not built yet says so, and the part
 stands in the pending list of the sign-off.
 
@@ -220,3 +221,129 @@ Second round: the landed design
        56 um to restore the reset margin. Power is 35.7 uW at tt (limit 40, budget 30).
      - Every row at every corner in CI; make crossings; make records at 170 and 340 nA. The top
        of the short exposure now reads 90 at tt and 87 at ss_cold.
+
+Third round: the whole macro and the column
+-------------------------------------------
+
+E1 to E4 and E7 concern the 16-pixel column and the short-exposure mode, which are not built yet;
+they stand in the pending list. "CI" below is the fresh-clone CI run at commit CI_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - E1
+     - serious
+     - Only the selected pixel's done reaches a pin, so trimming a column through sel takes 48 to 64
+       column conversions.
+     - Not built yet. In trim mode each pixel captures a linear period count at its synchronized
+       hold.
+     - The column logic bench and the column trim record, when built.
+   * - E2
+     - serious
+     - With start as the only reset, the trim chain is either unknown after reset or cleared by every
+       exposure.
+     - Not built yet. The chain gets its own rst_n and a load strobe; start never touches the trims.
+     - The column logic bench and reset test, when built.
+   * - E3
+     - serious
+     - The column trims under its own crosstalk: the last pixel to trip sees 8 to 30 mV on out.
+     - Not built yet. Crosstalk budget of 0.5 % from fifteen aggressors, in use and during the trim;
+       an enable bit per pixel lets the trim run pixels apart. The macro's part is in E10.
+     - The column crosstalk and trip-charge records, when built.
+   * - E4
+     - serious
+     - A 16-pixel column in CI breaks the wall and CPU budgets.
+     - Not built yet. CI keeps the column logic and a transistor slice; the 16-pixel runs are make
+       targets with recorded results.
+     - .ci/run's printed times, when the column is built.
+   * - E5
+     - serious
+     - Both circuit faults patched only spice/bias.spice; once the bias is drawn, compdelay and power
+       simulate its extraction, so the comparator's slip left comp_delay at 16.4 ns (a copy with the
+       slip in the schematic alone: 16.398 ns at ss_cold, 0 C).
+     - Each patch writes its slip into spice/bias.spice and layout/bias.tcl alike (one line each) and
+       its fault entry rebuilds with make layout. Both patched cells stay DRC- and LVS-clean.
+     - The faults check of signoff/phologq.toml on the drawn macro (CI): comp_delay 46.2 ns at
+       ss_cold, 0 C (limit 20) and power 54.6 uW at tt (limit 40).
+   * - E6
+     - minor
+     - The command benches did not list the channel, and the conversion code included
+       spice/channel.spice when a level was missing, so their figures would leave the macro's wiring
+       out while being labelled extracted.
+     - The command benches list the channel; under signoff a level missing from signoff's netlist
+       fails the run instead of including its schematic. Core nets are named as the channel's
+       extraction names them (xcore_out).
+     - tests/test_conversion.py (a missing level under signoff raises, an extracted channel needs no
+       level, the core's out follows the extraction); channel, tripq, startw and model in CI.
+   * - E7
+     - minor
+     - The short exposure's latency compensation had the wrong sign.
+     - Not built yet. The lead-in is lengthened by the latency, measured per die.
+     - The mode's records, when built.
+   * - E8
+     - minor
+     - The DAC's row was called locked.
+     - The span and step rows are the project's own, in signoff/dac.toml, which includes no locked
+       limits; signoff notes that and passes its lock check.
+     - signoff run signoff/dac.toml in CI: SIGNOFF PASS, worst span 120.83 mV at ss_cold, 70 C, no
+       step of zero or less at any corner at 0 and 70 C.
+   * - E9
+     - minor
+     - The startup bench loads the bias with the real ota and comparator, so a configuration that
+       lists only the bias fails on unknown subcircuits.
+     - benches/startup_bias.sp runs the bias alone, each output into bench copies of the input it
+       feeds (the ota's XM0 with its gate filter and mirror gates, the comparator's XMP0 and XMP1's
+       gate). The start-up current is read by bench replicas at the extracted nodes.
+     - startup_extracted in signoff/bias.toml (CI): 1.02 us at ss_cold, 0 C (limit 10).
+   * - E10
+     - minor
+     - vc ran on Metal2 under start, hold and trip inside the core (0.127 fF to them together in the
+       core's extraction), which the column's shared vc would add up over sixteen pixels.
+     - vc now enters the core from its bottom edge, right of trip's riser. start and hold leave by
+       the left edge, and where vc passes under the trip track, trip hops to Metal4 over a Metal3 vss
+       shield. In the macro vc and vref run between vss wires over a vss plate and cross no digital
+       wire.
+     - signoff extract of the core: vc to trip 0.023 fF, to start and hold none. In the macro's
+       extraction (signoff run signoff/channel.toml) vc couples 0.077 fF to start, hold and trip
+       together.
+   * - E11
+     - minor
+     - One dac cell held the string, one tree and both filters, while the column needs one string
+       and sixteen trees.
+     - The string with vc's filter and the tree with vref's filter are cells of their own, each
+       40 um tall; dac places them side by side with the taps on Metal4 across the joint.
+     - DRC and LVS of dac_string, dac_tree and dac in signoff/dac.toml and signoff/channel.toml. The
+       column's layout is not built.
+   * - E12
+     - serious
+     - At ff_hot the model tripped 11.4 ns early at 4 nA, 11.6 ns at 40 nA and 11.2 ns at 170 nA (86
+       against 85); 13 to 14 ns at tt and ss_cold; SR at 340 nA carried the same delay.
+     - The lag behind a ramp is set by gm/Cc and the pair's differential capacitance at pd, not by the
+       open-loop crossing (lifted by the Rz-Cc zero) and the vc-driven Cp. The model's lag is
+       (1 + Cp/Cf)/omega_u + t_x, with t_x from its own 40 nA block run (14.30, 13.93 and 11.62 ns at
+       tt, ss_cold and ff_hot); SR is fitted after it (4.43, 1.84, 7.46 V/us).
+     - make records at 79faa46 at tt, ss_cold and ff_hot: 18 points, every code the transistors'
+       own, trip times within 1.2 ns from 4 nA up but +11.7 ns at 170 nA at ss_cold (open, design
+       notes); model_agree at each corner; tests/test_model.py.
+   * - E13
+     - minor
+     - At 340 nA in the short exposure the codes lie 2.7 (ff_hot), 3.7 (tt) and 6.7 (ss_cold) LSB
+       under ideal, while the span was given where codes stop rising.
+     - The records and the datasheet give, for each corner, the span over which the combined code is
+       within +-2 LSB of ideal: 90.79 dB (tt), 89.97 dB (ss_cold), 92.59 dB (ff_hot).
+     - make records at 79faa46 (span_summary_*.csv); tests/test_model.py, tests/test_datasheet.py.
+   * - C1
+     - minor
+     - With every string bar 1 um wide, a 3.9 mV step gave a span of 119.4 mV at res wcs, 70 C, under
+       the trim's 120 mV: a short step bar's heads are a tenth of its resistance and move unlike the
+       sheet.
+     - The step is 3.94 mV (2.30 um bars), so vref = 0.704 V + (code - 16) x 3.94 mV; the trim range
+       grows by 1 %.
+     - vref_span in signoff/dac.toml (CI).
+

@@ -63,7 +63,7 @@ def trim(measure, target=T_TARGET, probes=PROBES):
     """Choose the trim code whose trip time lies nearest `target` (s).
 
     `measure(code)` runs one conversion at that code and returns T in seconds, or None without done.
-    T is a straight line in the code (3.9 mV of Vref - Vc a code), so the line through the two probes
+    T is a straight line in the code (3.94 mV of Vref - Vc a code), so the line through the two probes
     is interpolated to the target, and the nearest code and its neighbour towards the target are
     measured: three or four conversions. A target beyond either end returns that end with at_end set. A missing T, or one
     that is not a positive finite number, raises TrimError.

@@ -16,8 +16,9 @@ logarithmic circuit. It is a hard macro on IHP SG13G2 with a 5-bit production tr
  clk, start, hold ─► quantizer (lead-in, code counter, N_k divider, hold synchronizer) ─► d[7:0], done
 ```
 
-The analog macro (bias, string DAC, core) and the quantizer logic are delivered together. The core
-is drawn; the bias block and the string DAC are delivered as schematics.
+The analog macro (bias, string DAC, core) and the quantizer logic are delivered together. The macro
+is drawn as one cell of 219.4 × 89 µm with every port on metal at its edge and a LEF abstract that
+Magic writes from the same layout. The quantizer is delivered as SystemVerilog.
 
 ## Pins
 
@@ -32,6 +33,10 @@ is drawn; the bias block and the string DAC are delivered as schematics.
 | hold | out of the macro, into the logic | asynchronous | set at the trip, cleared by start |
 | d[7:0] | out | digital | the code, written once an exposure |
 | done | out | digital | rises with the code |
+
+On the macro, pd (TopMetal1) and vrefin (Metal2) are on the top edge, start, hold (Metal3) and t4…t0
+(Metal2) on the bottom edge, and vdd and vss are Metal1 rails along the top and bottom edges. clk,
+d[7:0] and done belong to the quantizer.
 
 ## Operating conditions
 
@@ -58,8 +63,8 @@ the exposure ends after 111 863 periods (11.76 ms at 9.51 MHz) and done rises wi
 clears done, d and hold.
 
 The minimum start width is the reset's settling of out to 1 mV from a trip at code 31 plus the
-comparator's delay. It is longest at ss_cold, 0 °C: 254.0 ns of settling and 15.6 ns of delay, so
-269.6 ns (230.5 ns at 70 °C). The startw bench converts after a start of exactly that width and reads
+comparator's delay. It is longest at ss_cold, 0 °C: 254.1 ns of settling and 15.6 ns of delay, so
+269.6 ns (230.3 ns at 70 °C), on the extracted macro. The startw bench converts after a start of exactly that width and reads
 the same code as after a 0.4 µs start.
 
 | clock | period | minimum start width |
@@ -72,15 +77,16 @@ up to three clock periods to done.
 
 ## Parameters
 
-Every figure comes from one fresh-clone CI run, `signoff run` at commit 0255195 on 2026-12-23,
+Every figure comes from one fresh-clone CI run, `signoff run` at commit CI_COMMIT on 2026-12-23,
 except where the bench column names `make records`: those come from `make records` at commit
 79faa46, the model with its parameters from block runs on the cells' schematics at each corner,
 against conversions of the macro alone on the same schematics. The source column says where each
 figure comes from:
 
-- **drawn**: the extracted layout (capacitance) of the ota, the reset switch with its latch, the
-  comparator and the core, with the schematics of the bias block and the string DAC, which are not
-  drawn;
+- **extracted macro**: the capacitance-only extraction of the whole macro (bias, string DAC and core
+  as one cell), in every bench that places the channel;
+- **drawn cells**: the extractions of the cells that a block bench places on its own (the ota, the
+  reset switch, the comparator, the bias block and the string DAC), or of one cell alone;
 - **model**: phologq's model with its parameters from block runs on the cells' schematics;
 - **schematic**: the cells' schematics.
 
@@ -90,23 +96,25 @@ Conditions: the corners are tt (1.2 V, 27 °C unless a temperature is given), ss
 
 | parameter | min | typ | max | unit | bench | conditions | source |
 |---|---|---|---|---|---|---|---|
-| code at 40 nA after trim (ideal 93.7) | 94 | 94 | 94 | LSB | channel | tt, ss_cold, ff_hot | drawn |
-| code at 12 nA after trim (ideal 81.7) | 81 | 81 | 81 | LSB | channel | tt, ss_cold, ff_hot | drawn |
-| code at 4 nA after trim (ideal 70.7) | 70 | 70 | 70 | LSB | channel | tt, ss_cold, ff_hot | drawn |
-| largest code error, whole channel | | 0.703 | | LSB | channel | tt | drawn |
-| code at 4 nA after a restart mid-ramp | 70 | 70 | 70 | LSB | channel | tt, ss_cold, ff_hot | drawn |
-| trip charge after one trim at 27 °C | 39.84 | 40.09 to 40.25 | 40.25 | fC | tripq | every corner at 0 and 70 °C, 1.08 and 1.32 V | drawn |
-| trip charge after trim, mismatch | 39.81 | | 40.09 | fC | tripq | tt, 6 samples at each temperature and supply | drawn |
-| untrimmed trip charge (code 16), mismatch | 40.27 | | 41.60 | fC | tripq | tt, 6 samples at each temperature and supply | drawn |
-| trim code | 4 | 14 | 25 | | tripq | ss_cold, tt, ff_hot, trimmed at 27 °C, 1.2 V | drawn |
-| comparator delay, 0.4 V/µs ramp | 7.5 | 9.4 to 13.2 | 16.4 | ns | compdelay | every corner at 0 and 70 °C, codes 0 and 31 | drawn |
-| comparator delay, extracted core alone | 12.5 | | 15.4 | ns | compdelay_core | every corner at 0 and 70 °C | drawn |
-| phase margin, integrating | 95.7 | 97.2 to 100.2 | 100.9 | deg | pm_int | every corner at 0 and 70 °C | drawn |
-| phase margin, in reset | 74.4 | 80.5 to 82.2 | 85.8 | deg | pm_rst | every corner at 0 and 70 °C | drawn |
-| bias start-up to 2 % | 0.21 | 0.26 to 0.42 | 0.97 | µs | startup | every corner at 0 and 70 °C, 1 µs and 10 ms ramps | drawn |
-| noise at the comparator input, rms (estimate) | 0.385 | 0.411 | 0.445 | mV | noise | every corner at 70 °C | drawn |
-| power, analog blocks and string | | 35.7 | | µW | power | tt | drawn |
-| model code minus transistor code at 4 nA | 0 | 0 | 0 | LSB | model | tt, ss_cold, ff_hot | model against drawn |
+| code at 40 nA after trim (ideal 93.7) | 94 | 94 | 94 | LSB | channel | tt, ss_cold, ff_hot | extracted macro |
+| code at 12 nA after trim (ideal 81.7) | 81 | 81 | 81 | LSB | channel | tt, ss_cold, ff_hot | extracted macro |
+| code at 4 nA after trim (ideal 70.7) | 70 | 70 | 70 | LSB | channel | tt, ss_cold, ff_hot | extracted macro |
+| largest code error, whole channel | | 0.703 | | LSB | channel | tt | extracted macro |
+| code at 4 nA after a restart mid-ramp | 70 | 70 | 70 | LSB | channel | tt, ss_cold, ff_hot | extracted macro |
+| trip charge after one trim at 27 °C | 39.81 | 40.10 to 40.25 | 40.25 | fC | tripq | every corner at 0 and 70 °C, 1.08 and 1.32 V | extracted macro |
+| trip charge after trim, mismatch | 39.78 | | 40.23 | fC | tripq | tt, 6 samples at each temperature and supply | extracted macro |
+| untrimmed trip charge (code 16), mismatch | 40.57 | | 41.56 | fC | tripq | tt, 6 samples at each temperature and supply | extracted macro |
+| trim code | 4 | 14 | 25 | | tripq | ss_cold, tt, ff_hot, trimmed at 27 °C, 1.2 V | extracted macro |
+| vref span, trim code 0 to 31 | 120.8 | 121.6 to 122.4 | 123.5 | mV | dacspan | every corner at 0 and 70 °C | drawn cells (DAC alone) |
+| comparator delay, 0.4 V/µs ramp | 7.5 | 9.4 to 13.2 | 16.4 | ns | compdelay | every corner at 0 and 70 °C, codes 0 and 31 | extracted macro |
+| comparator delay, extracted core alone | 12.5 | | 15.4 | ns | compdelay_core | every corner at 0 and 70 °C | drawn cells (core alone) |
+| phase margin, integrating | 95.7 | 97.2 to 100.2 | 100.9 | deg | pm_int | every corner at 0 and 70 °C | drawn cells |
+| phase margin, in reset | 74.4 | 80.5 to 82.2 | 85.8 | deg | pm_rst | every corner at 0 and 70 °C | drawn cells |
+| bias start-up to 2 % | 0.23 | 0.29 to 0.31 | 1.01 | µs | startup | every corner at 0 and 70 °C, 1 µs and 10 ms ramps | drawn cells |
+| bias start-up to 2 %, bias alone | 0.21 | 0.26 to 0.31 | 1.02 | µs | startup_bias | every corner at 0 and 70 °C, 1 µs and 10 ms ramps | drawn cells (bias alone) |
+| noise at the comparator input, rms (estimate) | 0.385 | 0.412 | 0.446 | mV | noise | every corner at 70 °C | extracted macro |
+| power, analog blocks and string | | 35.7 | | µW | power | tt | extracted macro |
+| model code minus transistor code at 4 nA | 0 | 0 | 0 | LSB | model | tt, ss_cold, ff_hot | model against extracted macro |
 | model against transistors, 34 pA to 340 nA | 0 | 0 | 0 | LSB | make records | tt, ss_cold and ff_hot, 18 points | model against schematic |
 | model trip time minus the transistors', 4 nA to 340 nA | −0.85 | −0.20 to +1.16 | +11.73 | ns | make records | tt, ss_cold and ff_hot, 12 points | model against schematic |
 | two-exposure span within ±2 LSB of ideal | 89.97 | 90.79 | 92.59 | dB | make records | ss_cold, tt and ff_hot | model |
@@ -114,8 +122,8 @@ Conditions: the corners are tt (1.2 V, 27 °C unless a temperature is given), ss
 | quantizer hold slack | | 0.100 | | ns | flow | slow and fast Liberty, 5 % derate | routed logic |
 
 The noise is an estimate from .noise plus reset kT/C, without the photocurrent's shot noise,
-because ngspice has no periodic noise analysis. At ff_hot, 70 °C its terms are 0.318 mV (reset),
-0.263 mV (integrating) and 0.167 mV (comparator), with 1 + Cp/Cf = 1.650. The stretch goal of
+because ngspice has no periodic noise analysis. At ff_hot, 70 °C its terms are 0.319 mV (reset),
+0.263 mV (integrating) and 0.167 mV (comparator), with 1 + Cp/Cf = 1.657. The stretch goal of
 0.35 mV is not met. The untrimmed spread meets its stretch goal of ±5 %.
 
 The routed quantizer is 280.6 µm square and filled with the kit's own fill. Route DRC, antenna and
@@ -153,6 +161,12 @@ lie above the highest point checked against the transistors and are not given as
 The trip charge after one trim at 27 °C, at each corner, temperature and supply (tripq in CI).
 
 ![trip charge](datasheet_tripq.png)
+
+The drawn macro, 219.4 × 89 µm: the core at the top with pd and vrefin on the top edge, the string
+DAC (the string with vc's filter, then the tap tree with vref's filter) and the bias block in one row
+below it, start, hold and t4…t0 on the bottom edge.
+
+![macro layout](channel_layout.png)
 
 The drawn core, 206.5 × 36 µm: the reset switch with its latch and Cf, the ota, its Miller, output
 and filter capacitors, and the comparator.

@@ -3,10 +3,94 @@
 One entry for each design failure met on the way: what failed, its cause, the fix, and the run
 that showed it. "Scratch" runs are exploratory decks kept outside the project; runs named by
 command are the project's own benches. The sections from "The channel" on are from the first cut
-(schematic, 2026-12-22). The first section answers the third design review's findings on the model
-(E12, E13). The next two are from 2026-12-23: the top of the span with the model's large-signal lag,
-then the work on the corners, CI's time and the drawn core. Each figure there says whether it comes
-from the schematic or the extraction.
+(schematic, 2026-12-22). The first two sections answer the third design review: the whole macro
+drawn (E5 to E11), then the model (E12, E13). The next two are from 2026-12-23: the top of the span
+with the model's large-signal lag, then the work on the corners, CI's time and the drawn core. Each
+figure there says whether it comes from the schematic or the extraction.
+
+## The whole macro drawn
+
+- **Bias layout: every device drawn at x = 0.** What failed: the first build placed all the
+  generated devices over one another at the left edge, and Magic's extraction of that cell ran for
+  17 minutes before it was stopped. Cause: Magic's `move by 5um 2um` reports "Coordinate value
+  cannot be parsed" and moves only vertically. Fix: instances are moved with `move to`, computed
+  from their bounding box. Run: a scratch Magic script, then `make layout`.
+- **Bias layout: Metal1 spacing at the pull-up's drain.** What failed: KLayout M1.b (0.18 um) at
+  (48.82, 34.75). Cause: the via stack on XMS2's 0.3 um drain contact came within 0.115 um of its gate
+  contact row. Fix: the via sits 0.5 um above the contact on a Metal1 stub. Run: `signoff run
+  signoff/bias.toml --only drc,lvs,pex`.
+- **Startup bench: device probes fail on the drawn bias.** What failed: with the bias extracted,
+  `benches/startup.sp` stopped with "no such vector as sua". Cause: an extracted cell's devices are
+  renumbered, so `@n.xba.xms1...[ids]` names nothing. Fix: XMS1 and XMS2 are read as bench replicas
+  driven at the cell's vbp, xs, vbn and vdd through unity-gain sources. On the schematic at tt, 70 C
+  they read 22.49 uA peak and 21.99 nA idle, against 22.60 uA and 21.99 nA from the devices' own
+  probes. Run: `signoff sim signoff/phologq.toml startup --corner tt` and a scratch comparison.
+- **Bias alone: the ota's gate filter sets the settling.** The bias-alone bench (design review E9)
+  with bare diode loads settles in 0.47 us at ss_cold, 0 C, and with the ota's rppd-cmim gate filter
+  in 1.02 us, because XCb holds the filter node near vdd and ib_ota stays high for about a
+  microsecond (at ss_cold, 0 C, 1 us after the ramp XMO1's drain is 68 mV above its final value and
+  its current 2.1 % high). The bench load keeps the filter. Run: `signoff sim signoff/bias.toml
+  startup` at every corner, with and without the filter (scratch copy).
+- **Bias cell wider than its floorplan aim.** The cell is 57.26 x 40 um against an aim of 42 um. The
+  1:4 row of twelve 1/4 um fingers in five diffusions needs 55.7 um, and the 43 um rppd bars (0.5 um,
+  the kit's minimum) fit a 40 um cell only lying down. Shorter copies would lose the output
+  resistance that the schematic relies on, so the cell stays as it is; the macro keeps its area
+  budget (19 530 um2 against 20 000).
+- **The span fell short with 1 um step bars.** What failed: 119.4 mV at res wcs, 70 C, with a 3.9 mV
+  step (scratch ngspice on the string). Cause: a step bar's heads (70 of 654 Ohm) track the sheet less
+  well than the long bars' heads do. Fix: 2.30 um step bars, 3.94 mV at tt (design review C1). Run:
+  `signoff run signoff/dac.toml`, worst span 120.83 mV at ss_cold, 70 C, on the extracted dac.
+- **The tree's LVS failed on the first build.** What failed: 62 nets in the layout against 75 in the
+  schematic. Cause: the contact and finger offsets read from the generated cell's labels had the wrong
+  sign, so each selector's two input tracks overlapped and shorted neighbouring outputs. Fix: the
+  offsets are taken as magnitudes. Run: LVS passes on all three DAC cells.
+- **DAC metal rules.** The two MIMs of a filter (Magic's generator stops at 30 um) stand 1.3 um apart,
+  so their TopMetal1 keeps 1.64 um. Tap stacks in the Metal3 plane needed 0.4 um pads and shared
+  holes. The plane keeps 0.6 um from the gate lines and stays under 30 um wide, so it needs no slits.
+- **The drawn string slowed every transient of the macro.** What failed: the compdelay deck at tt
+  took 160 s with the extracted macro against 10 s a channel with the DAC's schematic, and the noise
+  deck 626 s, which would have taken CI past its CPU budget. Cause: Magic gives each rppd body of the
+  string its own node, coupled by a few aF to the taps, and ngspice's default solver spent its time
+  factoring that matrix (the timepoints were the same). Fix: every transient of the macro runs with
+  KLU (`.option klu`): 23 s, with delay_ns the same to 1 ps; the power deck gives the same 35.748 uW
+  at tt and pm_int the same 97.2164 deg (the conversion decks were not compared). KLU prints nothing for a .noise analysis, so the noise deck
+  and the model's integrating run switch back with `option sparse` before each .noise (and again
+  after `reset`); the noise figure is then the default solver's to the last digit (0.411559 mV at
+  tt, 70 C) in 346 s. Run: scratch copies of signoff's decks, then `signoff sim` of each bench at tt.
+- **vc crossed start, hold and trip inside the core (design review E10).** vc ran on Metal2 from the
+  core's left edge under the three Metal3 wires that go down that edge (0.127 fF to them together in
+  the core's extraction). In the column sixteen pixels share vc, so every edge kicks all of them. Fix:
+  vc enters the core from its bottom edge, right of trip's riser; start and hold leave by the left
+  edge; where vc passes under the trip track, trip hops to Metal4 over a Metal3 vss shield. In the
+  core's extraction vc now couples 0.023 fF to trip and nothing to start and hold; in the macro's,
+  0.042 fF to all three. The macro places the DAC so that vc rises straight into that entry between
+  two vss wires, and vc and vref cross no digital wire. Run: `signoff run signoff/core.toml` and
+  `signoff run signoff/channel.toml` (DRC, LVS, extraction).
+- **Reference wiring over its budget.** The architecture's budget for the macro's wiring on vc and
+  vref is 30 fF each. The extracted macro has 40.4 fF on vc (27.6 fF of it inside the DAC and 11.7 fF
+  inside the core) and 80.9 fF on vref (39.6 fF inside the DAC, 8.9 fF inside the core, 32.3 fF of
+  the route around the core). Of these, 31.3 fF and 66.2 fF go to vss, which only adds to the 2.5 pF
+  and 2.1 pF filters, and 7.9 fF and 13.2 fF go to signal nets, almost all inside the cells (the
+  ota's input pair, the tree's own nodes and the static trim lines). The budget stays in the pending
+  list.
+- **Figures that moved with the extraction.** The fresh-clone CI run at commit CI_COMMIT simulates
+  the whole macro's extraction wherever a bench places the channel, where the run at 7c12247 had the
+  drawn core with the bias and DAC schematics and their wire-load estimates (and a 3.9 mV trim step).
+  The codes at 40, 12 and 4 nA (94, 81, 70), the restart (70), the trim codes (4, 14 and 25 at
+  ss_cold, tt and ff_hot), the comparator's delay (16.398 ns worst), the power (35.748 uW) and the
+  minimum start width (269.6 ns: 254.1 ns of settling and 15.6 ns of delay) are unchanged. The trip
+  charge after trim spans 39.815 to 40.249 fC (was 39.838 to 40.245), under mismatch 39.776 to
+  40.226 fC (39.807 to 40.086), and the untrimmed charge 40.569 to 41.561 fC (40.272 to 41.596). The
+  noise is 0.44571 mV at ff_hot, 70 C (0.44515), with the reset term 0.319 mV (0.318) and
+  1 + Cp/Cf = 1.657 (1.650). The bias start-up, now on the drawn bias with its start-up current read
+  by replicas, is 1.012 us at ss_cold, 0 C (0.966). The phase margins moved by 0.001 deg. The model's
+  t_x on the extracted macro is 12.29, 12.05 and 9.67 ns at tt, ss_cold and ff_hot, and the model and
+  the transistors read the same code at 4 nA at every corner (trip times 0.02 to 1.29 ns apart).
+- **The time step on the extracted macro.** `make stepcheck` now converts 4 nA at code 16 on the
+  extracted macro (signoff extract of the channel) at every corner, at 27 C, 1.2 V and at the
+  corner's own point: 5 ns, the step of the CI conversions without the logic, stays within 0.0051 %
+  of a 2 ns reference, and 10 and 20 ns within 0.0083 %. The long records keep their own 50 ns step
+  check at 400 pA on the cells' schematics (`make records`).
 
 ## The model's lag on a slow ramp and the span's accuracy
 

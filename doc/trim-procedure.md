@@ -1,7 +1,7 @@
 # phologq production trim
 
 The trim sets the trip charge of each die to 40 fC. The integrator trips when `out` has risen from vc
-to vref, so the charge is Cf (vref − vc), and the 5-bit code on t4…t0 moves vref in 3.9 mV steps
+to vref, so the charge is Cf (vref − vc), and the 5-bit code on t4…t0 moves vref in 3.94 mV steps
 (about 0.97 % of the charge a code). With a known current into `pd` the trip time is T = Q / I, so we
 trim on time. At 4 nA the target is T = 10 µs, and one code moves T by about 97 ns.
 
