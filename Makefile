@@ -32,7 +32,7 @@ build/logic/phologq_logic.vvp: rtl/*.sv rtl/nk_table.svh phologq/nk_table.py
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := ota resetsw comparator
 layout: $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
-build/layout/%.mag: layout/%.tcl layout/lib/draw.tcl layout/lib/route.tcl layout/lib/extblock.tcl
+build/layout/%.mag: layout/%.tcl layout/lib/draw.tcl layout/lib/route.tcl layout/lib/extblock.tcl layout/lib/devices.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
 	@test build/layout/$*.mag -nt layout/$*.tcl || { cat build/layout/$*.log; echo "layout: $* not written"; exit 1; }

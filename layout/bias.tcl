@@ -4,23 +4,8 @@ snap internal
 # HELPERS
 
 source ../../layout/lib/draw.tcl
+source ../../layout/lib/route.tcl
 source ../../layout/lib/extblock.tcl
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Via stack from metal level low to level high, centred on x y. Pads on Metal2 and Metal3 are
-# 0.4 um square, so that a pad alone has its minimum area.
-proc stack {x y low high} {
-    set metal_half {0 0.15 0.2 0.2}
-    for {set level $low} {$level <= $high} {incr level} {
-        pad metal$level $x $y [lindex $metal_half $level]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        pad via$level $x $y 0.1
-    }
-}
 
 # Place a kit device and move it so that its first contact (D or D0) lands on x and its gate
 # contact row on y_gate. Returns the contacts' x from left to right, the gates' x, the
@@ -79,12 +64,6 @@ proc shift {name dx dy} {
     lassign [box values] x y
     move to [snap [expr {$x + $dx}]]um [snap [expr {$y + $dy}]]um
     select clear
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make $index
 }
 
 # CELL
@@ -412,11 +391,11 @@ foreach {x y} $risers {
 
 # PORTS
 
-port_label vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
-port_label vss 2 metal1 0 0 $width 2.0
+label_port vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
+label_port vss 2 metal1 0 0 $width 2.0
 set index 3
 foreach name {ib_ota ib_cmp} x $pins {
-    port_label $name $index metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] \
+    label_port $name $index metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] \
         [expr {$x + 0.2}] $height
     incr index
 }

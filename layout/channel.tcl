@@ -5,24 +5,7 @@ snap internal
 
 source ../../layout/lib/draw.tcl
 source ../../layout/lib/route.tcl
-
-# Port labels of a built cell, in um of its own origin: name -> {layer x1 y1 x2 y2}
-proc ports_of {cell} {
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
-    set result [dict create]
-    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $text] {
-        dict set result $name [list $layer [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
-            [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
-    }
-    return $result
-}
+source ../../layout/lib/devices.tcl
 
 proc cell_width {cell} {
     load $cell
@@ -73,9 +56,9 @@ set height [expr {$y_top_band + 6.6}]
 # tracks over the core, bottom up, by column
 set top_tracks {0 0.8 1 1.6 2 2.4 3 3.2 4 4.0}
 
-set dac_ports [ports_of dac]
-set bias_ports [ports_of bias]
-set core_ports [ports_of core]
+set dac_ports [mag_labels dac]
+set bias_ports [mag_labels bias]
+set core_ports [mag_labels core]
 set dac_width [cell_width dac]
 set bias_width [cell_width bias]
 # the dac's vc pin straight under the core's vc entry, clear of the hold column

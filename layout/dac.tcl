@@ -33,6 +33,7 @@ proc tap_y {k} { expr {13.0 + 0.5 * $k} }
 # HELPERS
 source ../../layout/lib/draw.tcl
 source ../../layout/lib/extblock.tcl
+source ../../layout/lib/devices.tcl
 
 proc pad {layer x y w h} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
@@ -77,35 +78,6 @@ proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         pad via$level $x $y [expr {2 * [lindex $cut_half $level]}] [expr {2 * [lindex $cut_half $level]}]
     }
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make $index
-}
-
-# Generate a device once and return its cell and its label positions (um, cell origin).
-proc device {generator args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator scratch {*}$args
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    writeall force $def
-    set handle [open $def.mag]
-    set text [read $handle]
-    close $handle
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
-    set labels [dict create]
-    foreach {- x y name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)$} $text] {
-        dict set labels $name [list [expr {$x * $unit}] [expr {$y * $unit}]]
-    }
-    return [list $def $labels]
 }
 
 # Place a device so that its label reference lands on x y.
@@ -295,11 +267,11 @@ via2 $x_vrefin $y_vrefin
 hwire metal3 $y_vrefin $x_vrefin $string_width 0.3
 
 # PORTS
-pin vss 1 metal1 0 0 $string_width 2.0
-pin vrefin 2 metal3 [expr {$string_width - 0.5}] [expr {$y_vrefin - 0.15}] $string_width [expr {$y_vrefin + 0.15}]
-pin vc 3 metal2 [expr {$x_vc - 0.13}] [expr {$height - 0.5}] [expr {$x_vc + 0.13}] $height
+label_pin vss 1 metal1 0 0 $string_width 2.0
+label_pin vrefin 2 metal3 [expr {$string_width - 0.5}] [expr {$y_vrefin - 0.15}] $string_width [expr {$y_vrefin + 0.15}]
+label_pin vc 3 metal2 [expr {$x_vc - 0.13}] [expr {$height - 0.5}] [expr {$x_vc + 0.13}] $height
 for {set k 0} {$k <= 31} {incr k} {
-    pin tp$k [expr {4 + $k}] metal4 [expr {$string_width - 0.5}] [expr {[tap_y $k] - 0.12}] $string_width [expr {[tap_y $k] + 0.12}]
+    label_pin tp$k [expr {4 + $k}] metal4 [expr {$string_width - 0.5}] [expr {[tap_y $k] - 0.12}] $string_width [expr {[tap_y $k] + 0.12}]
 }
 
 # EXTBLOCK
@@ -483,16 +455,16 @@ foreach x {30.0 45.0 60.0} {
 }
 
 # PORTS
-pin vdd 1 metal1 0 [expr {$height - 2.0}] $tree_width $height
-pin vss 2 metal1 0 0 $tree_width 2.0
+label_pin vdd 1 metal1 0 [expr {$height - 2.0}] $tree_width $height
+label_pin vss 2 metal1 0 0 $tree_width 2.0
 for {set bit 0} {$bit <= 4} {incr bit} {
     set x [bit_x $bit]
-    pin t$bit [expr {3 + $bit}] metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
+    label_pin t$bit [expr {3 + $bit}] metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
 }
 for {set k 0} {$k <= 31} {incr k} {
-    pin tp$k [expr {8 + $k}] metal4 0 [expr {[tap_y $k] - 0.12}] 0.5 [expr {[tap_y $k] + 0.12}]
+    label_pin tp$k [expr {8 + $k}] metal4 0 [expr {[tap_y $k] - 0.12}] 0.5 [expr {[tap_y $k] + 0.12}]
 }
-pin vref 40 metal2 [expr {$x_vref - 0.13}] [expr {$height - 0.5}] [expr {$x_vref + 0.13}] $height
+label_pin vref 40 metal2 [expr {$x_vref - 0.13}] [expr {$height - 0.5}] [expr {$x_vref + 0.13}] $height
 finish_cell dac_tree
 
 # ============================================================================
@@ -515,15 +487,15 @@ rect metal3 [expr {$string_width - 0.2}] $y_plane_bottom [expr {$tree_x + 0.2}] 
 hwire metal3 $y_vrefin [expr {$string_width - 0.2}] [expr {$x_vrefin_pin + 0.15}] 0.3
 via2 $x_vrefin_pin $y_vrefin
 
-pin vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
-pin vss 2 metal1 0 0 $width 2.0
-pin vrefin 3 metal2 [expr {$x_vrefin_pin - 0.15}] [expr {$y_vrefin - 0.15}] [expr {$x_vrefin_pin + 0.15}] $height
+label_pin vdd 1 metal1 0 [expr {$height - 2.0}] $width $height
+label_pin vss 2 metal1 0 0 $width 2.0
+label_pin vrefin 3 metal2 [expr {$x_vrefin_pin - 0.15}] [expr {$y_vrefin - 0.15}] [expr {$x_vrefin_pin + 0.15}] $height
 for {set bit 0} {$bit <= 4} {incr bit} {
     set x [expr {$tree_x + [bit_x $bit]}]
-    pin t$bit [expr {4 + $bit}] metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
+    label_pin t$bit [expr {4 + $bit}] metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
 }
-pin vc 9 metal2 [expr {$x_vc - 0.13}] [expr {$height - 0.5}] [expr {$x_vc + 0.13}] $height
-pin vref 10 metal2 [expr {$tree_x + $x_vref - 0.13}] [expr {$height - 0.5}] [expr {$tree_x + $x_vref + 0.13}] $height
+label_pin vc 9 metal2 [expr {$x_vc - 0.13}] [expr {$height - 0.5}] [expr {$x_vc + 0.13}] $height
+label_pin vref 10 metal2 [expr {$tree_x + $x_vref - 0.13}] [expr {$height - 0.5}] [expr {$tree_x + $x_vref + 0.13}] $height
 finish_cell dac
 
 # SAVE

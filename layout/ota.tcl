@@ -34,6 +34,7 @@ set res_pitch 0.98
 
 # HELPERS
 source ../../layout/lib/extblock.tcl
+source ../../layout/lib/devices.tcl
 
 proc coord {value} { format %.3fum $value }
 
@@ -74,28 +75,6 @@ proc pin {name layer x1 y1 x2 y2 index} {
     box [coord $x1] [coord $y1] [coord $x2] [coord $y2]
     label $name c $layer
     port make $index
-}
-
-# Generate a device once and return its cell and its label positions (um, cell origin).
-proc device {generator args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$generator scratch {*}$args
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    writeall force $def
-    set handle [open $def.mag]
-    set text [read $handle]
-    close $handle
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
-    set labels [dict create]
-    foreach {- x y name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)$} $text] {
-        dict set labels $name [list [expr {$x * $unit}] [expr {$y * $unit}]]
-    }
-    return [list $def $labels]
 }
 
 # Place a device so that its diffusion centre (the first strip's label) sits at x y, mirrored

@@ -103,12 +103,6 @@ proc nor_output {na nb pa pb col trk} {
     return $xp
 }
 
-proc label_port {name index layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make $index
-}
-
 # CELL
 # Start from an empty cell, never from the resetsw.mag of an earlier run
 

@@ -14,10 +14,3 @@ proc stack {x y low high} {
         pad via$level $x $y [lindex $cut_half $level]
     }
 }
-
-proc label_pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    label $name c $layer
-    if {$index > 0} { port make $index }
-}
