@@ -226,7 +226,7 @@ Third round: the whole macro and the column
 -------------------------------------------
 
 E1 to E4 and E7 concern the 16-pixel column and the short-exposure mode, which are not built yet;
-they stand in the pending list. "CI" below is the fresh-clone CI run at commit CI_COMMIT.
+they stand in the pending list. "CI" below is the fresh-clone CI run at commit 5234c77.
 
 .. list-table::
    :header-rows: 1

@@ -26,8 +26,8 @@ from the quantizer RTL in Icarus and from the quantizer routed by ORFS at its ow
 Liberty corners (signoff labels them tt).
 
 The run that made every figure: CI's `signoff run` on each configuration, from `.ci/run` in a fresh
-clone with an empty HOME, on 2026-12-23 at commit CI_COMMIT (verdicts: bias, channel, core, dac and
-phologq SIGNOFF PASS; CI_TESTS unit tests passed; CI wall time CI_WALL s on 8 cores, CPU time CI_CPU s).
+clone with an empty HOME, on 2026-12-23 at commit 5234c77 (verdicts: bias, channel, core, dac and
+phologq SIGNOFF PASS; 211 unit tests passed; CI wall time 1367 s on 8 cores, CPU time 7775 s).
 The table is that run's own tables (build/signoff/*/spec/table.md), with the row keys, the
 configuration and the source column added.
 
@@ -38,9 +38,9 @@ configuration and the source column added.
 | code_4n | Code at 4 nA after trim at 27 C (ideal 70.7), whole channel | at least 68.7, at most 72.7 | 70 | LSB | tt | 70 | 70 | extracted macro | met |
 | channel_typ | Whole channel at typical: largest \|code - ideal\| | at most 2 | 0.703 | LSB | tt | 0.703 | 0.703 | extracted macro | met |
 | trip_charge | Trip charge after one trim at 27 C, at 0 and 70 C and both supply ends | at least 39.2, at most 40.8 | 40.249 | fC | tt temp=0 vdd=1.08 | 39.815 | 40.249 | extracted macro | met |
-| trip_charge_mm | Trip charge after one trim at 27 C, under mismatch | at least 39.2, at most 40.8 | 40.226 | fC | tt temp=0 vdd=1.08 sample 6 | 39.776 | 40.226 | extracted macro | met |
-| trip_spread | Untrimmed trip charge (mid trim code) under mismatch, within 5% | at least 38, at most 42 | 41.561 | fC | tt temp=0 vdd=1.08 sample 2 | 40.569 | 41.561 | extracted macro | met (stretch) |
-| comp_delay | Comparator delay on a 0.4 V/us ramp | at most 20 | 16.398 | ns | ss_cold temp=0 | 7.498 | 16.398 | extracted macro | met |
+| trip_charge_mm | Trip charge after one trim at 27 C, under mismatch | at least 39.2, at most 40.8 | 39.732 | fC | tt temp=70 vdd=1.32 sample 3 | 39.732 | 40.189 | extracted macro | met |
+| trip_spread | Untrimmed trip charge (mid trim code) under mismatch, within 5% | at least 38, at most 42 | 41.205 | fC | tt temp=0 vdd=1.08 sample 2 | 40.656 | 41.205 | extracted macro | met (stretch) |
+| comp_delay | Comparator delay on a 0.4 V/us ramp | at most 20 | 16.399 | ns | ss_cold temp=0 | 7.498 | 16.399 | extracted macro | met |
 | pm_integrate | Integrator phase margin with the photodiode load, integrating | at least 55 | 95.677 | deg | ss_cold temp=70 | 95.677 | 100.94 | drawn cells | met |
 | pm_reset | Integrator phase margin with the photodiode load, in reset | at least 55 | 74.357 | deg | ff_hot temp=70 | 74.357 | 85.827 | drawn cells | met |
 | startup | Bias start-up: time from the end of the supply ramp to within 2% of the final current | at most 10 | 1.0124 | us | ss_cold temp=0 | 0.23062 | 1.0124 | drawn cells | met |
@@ -56,7 +56,7 @@ configuration and the source column added.
 | code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | extracted macro | met |
 | start_width | A conversion after a trip at code 31 whose start lasts exactly the minimum width (design review D8): \|code - code after a 0.4 us start\| | at most 2 | 0 | LSB | ss_cold temp=0 | 0 | 0 | extracted macro | met |
 | trim_margin | Trim code's distance from the nearer end of the range, at every corner point | at least 3 | 4 | codes | ss_cold temp=0 vdd=1.08 | 4 | 14 | extracted macro | met |
-| trim_margin_mm | Trim code's distance from the nearer end of the range, under mismatch | at least 3 | 12 | codes | tt temp=0 vdd=1.08 sample 2 | 12 | 14 | extracted macro | met |
+| trim_margin_mm | Trim code's distance from the nearer end of the range, under mismatch | at least 3 | 13 | codes | tt temp=0 vdd=1.08 sample 2 | 13 | 14 | extracted macro | met |
 | power_extracted | Power of the extracted analog macro (analog blocks and the string), on transistors | at most 40 | 35.748 | uW | tt | 35.748 | 35.748 | extracted macro alone | met |
 | startup_extracted | Bias start-up of the extracted bias block alone: time from the end of the supply ramp to within 2% of the final current | at most 10 | 1.022 | us | ss_cold temp=0 | 0.20577 | 1.022 | extracted bias alone | met |
 | comp_delay_extracted | Comparator delay on a 0.4 V/us ramp, extracted core, at the worst corner | at most 20 | 15.405 | ns | ss_cold temp=0 | 12.483 | 15.405 | extracted core alone | met |
@@ -75,7 +75,7 @@ fault-model`, the model's block runs on the cells' schematics at tt, trim code 1
 
 Not in the table: the noise terms at ff_hot, 70 C are 0.319 mV (reset), 0.263 mV (integrating) and
 0.167 mV (comparator, its own delay 6.6 ns), with k = 1 + Cp/Cf = 1.657; the trim codes are 4, 14 and 25 at
-ss_cold, tt and ff_hot; the minimum start width is 269.6 ns (startw at ss_cold, 0 C); the
+ss_cold, tt and ff_hot; the minimum start width is 269.8 ns (startw at ss_cold, 0 C); the
 extracted wiring on pd is 11.4 fF against the architecture's 3 fF budget, and on vc and vref 40.4 and
 80.9 fF against 30 fF each (the macro's extraction, signoff run signoff/channel.toml); the macro is
 219.4 × 89 µm (19 530 µm², budget 20 000); the routed quantizer is 280.6 µm square, filled with the
@@ -129,7 +129,7 @@ into the model, and `make datasheet` the datasheet's curves.
 | vrefin | in | analog | 0.9 V reference through 1 kΩ; the string DAC's top |
 | pd | in | analog | photodiode cathode, the integrator's summing node (held at vc, 0.300 V) |
 | clk | in | digital | F_pri, 9.51 MHz (80.8 MHz during trim) |
-| start | in | digital, synchronous to clk | high resets the integrator and the logic; launched from a rising clk edge and high across at least two rising edges and for at least 270 ns (the reset's settling plus the comparator's delay at ss_cold, 0 C, code 31: 254.0 + 15.6 ns, startw bench on the drawn cells), which is three periods at 9.51 MHz and 22 at 80.8 MHz; its fall starts the exposure |
+| start | in | digital, synchronous to clk | high resets the integrator and the logic; launched from a rising clk edge and high across at least two rising edges and for at least 270 ns (the reset's settling plus the comparator's delay at ss_cold, 0 C, code 31: 254.3 + 15.6 ns, startw bench on the extracted macro), which is three periods at 9.51 MHz and 22 at 80.8 MHz; its fall starts the exposure |
 | t4 … t0 | in | static | trim code, t4 the most significant; vref = 0.704 V + (code − 16) × 3.94 mV |
 | hold | out (macro) / in (logic) | asynchronous | the latch: rises at the trip, held until the next start |
 | d[7:0] | out | digital | the code, written once per exposure |

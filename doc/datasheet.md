@@ -63,9 +63,9 @@ the exposure ends after 111 863 periods (11.76 ms at 9.51 MHz) and done rises wi
 clears done, d and hold.
 
 The minimum start width is the reset's settling of out to 1 mV from a trip at code 31 plus the
-comparator's delay. It is longest at ss_cold, 0 °C: 254.1 ns of settling and 15.6 ns of delay, so
-269.6 ns (230.3 ns at 70 °C), on the extracted macro. The startw bench converts after a start of exactly that width and reads
-the same code as after a 0.4 µs start.
+comparator's delay. It is longest at ss_cold, 0 °C: 254.3 ns of settling and 15.6 ns of delay, so
+269.8 ns (233.7 ns at 70 °C), on the extracted macro. The startw bench converts after a start of
+exactly that width and reads the same code as after a 0.4 µs start.
 
 | clock | period | minimum start width |
 |---|---|---|
@@ -77,7 +77,7 @@ up to three clock periods to done.
 
 ## Parameters
 
-Every figure comes from one fresh-clone CI run, `signoff run` at commit CI_COMMIT on 2026-12-23,
+Every figure comes from one fresh-clone CI run, `signoff run` at commit 5234c77 on 2026-12-23,
 except where the bench column names `make records`: those come from `make records` at commit
 79faa46, the model with its parameters from block runs on the cells' schematics at each corner,
 against conversions of the macro alone on the same schematics. The source column says where each
@@ -102,8 +102,8 @@ Conditions: the corners are tt (1.2 V, 27 °C unless a temperature is given), ss
 | largest code error, whole channel | | 0.703 | | LSB | channel | tt | extracted macro |
 | code at 4 nA after a restart mid-ramp | 70 | 70 | 70 | LSB | channel | tt, ss_cold, ff_hot | extracted macro |
 | trip charge after one trim at 27 °C | 39.81 | 40.10 to 40.25 | 40.25 | fC | tripq | every corner at 0 and 70 °C, 1.08 and 1.32 V | extracted macro |
-| trip charge after trim, mismatch | 39.78 | | 40.23 | fC | tripq | tt, 6 samples at each temperature and supply | extracted macro |
-| untrimmed trip charge (code 16), mismatch | 40.57 | | 41.56 | fC | tripq | tt, 6 samples at each temperature and supply | extracted macro |
+| trip charge after trim, mismatch | 39.73 | | 40.19 | fC | tripq | tt, 6 samples at each temperature and supply | extracted macro |
+| untrimmed trip charge (code 16), mismatch | 40.66 | | 41.21 | fC | tripq | tt, 6 samples at each temperature and supply | extracted macro |
 | trim code | 4 | 14 | 25 | | tripq | ss_cold, tt, ff_hot, trimmed at 27 °C, 1.2 V | extracted macro |
 | vref span, trim code 0 to 31 | 120.8 | 121.6 to 122.4 | 123.5 | mV | dacspan | every corner at 0 and 70 °C | drawn cells (DAC alone) |
 | comparator delay, 0.4 V/µs ramp | 7.5 | 9.4 to 13.2 | 16.4 | ns | compdelay | every corner at 0 and 70 °C, codes 0 and 31 | extracted macro |

@@ -9,8 +9,8 @@ mismatch samples.
 | code_4n | 70 | 70 | 70 | LSB | 3 |
 | channel_typ | 0.703 | 0.703 | 0.703 | LSB | 1 |
 | trip_charge | 39.81 | 40.1 to 40.25 | 40.25 | fC | 12 |
-| trip_charge_mm | 39.78 |  | 40.23 | fC | 24 |
-| trip_spread | 40.57 |  | 41.56 | fC | 24 |
+| trip_charge_mm | 39.73 |  | 40.19 | fC | 24 |
+| trip_spread | 40.66 |  | 41.21 | fC | 24 |
 | comp_delay | 7.498 | 9.439 to 13.16 | 16.4 | ns | 6 |
 | pm_integrate | 95.68 | 97.22 to 100.2 | 100.9 | deg | 6 |
 | pm_reset | 74.36 | 80.54 to 82.17 | 85.83 | deg | 6 |
@@ -27,4 +27,4 @@ mismatch samples.
 | code_restart | 70 | 70 | 70 | LSB | 3 |
 | start_width | 0 |  | 0 | LSB | 2 |
 | trim_margin | 4 | 14 | 14 | codes | 12 |
-| trim_margin_mm | 12 |  | 14 | codes | 24 |
+| trim_margin_mm | 13 |  | 14 | codes | 24 |

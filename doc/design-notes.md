@@ -47,16 +47,18 @@ figure there says whether it comes from the schematic or the extraction.
 - **DAC metal rules.** The two MIMs of a filter (Magic's generator stops at 30 um) stand 1.3 um apart,
   so their TopMetal1 keeps 1.64 um. Tap stacks in the Metal3 plane needed 0.4 um pads and shared
   holes. The plane keeps 0.6 um from the gate lines and stays under 30 um wide, so it needs no slits.
-- **The drawn string slowed every transient of the macro.** What failed: the compdelay deck at tt
-  took 160 s with the extracted macro against 10 s a channel with the DAC's schematic, and the noise
-  deck 626 s, which would have taken CI past its CPU budget. Cause: Magic gives each rppd body of the
-  string its own node, coupled by a few aF to the taps, and ngspice's default solver spent its time
-  factoring that matrix (the timepoints were the same). Fix: every transient of the macro runs with
-  KLU (`.option klu`): 23 s, with delay_ns the same to 1 ps; the power deck gives the same 35.748 uW
-  at tt and pm_int the same 97.2164 deg (the conversion decks were not compared). KLU prints nothing for a .noise analysis, so the noise deck
-  and the model's integrating run switch back with `option sparse` before each .noise (and again
-  after `reset`); the noise figure is then the default solver's to the last digit (0.411559 mV at
-  tt, 70 C) in 346 s. Run: scratch copies of signoff's decks, then `signoff sim` of each bench at tt.
+- **The drawn string slowed every transient of the macro.** What failed: the compdelay deck (two
+  channels, tt, 0 C) took 160 s with the extracted DAC against about 20 s with its schematic, and
+  the noise deck 626 s, which would have taken CI past its CPU budget. Cause: Magic gives each rppd
+  body of the string its own node, coupled by a few aF to the taps, and ngspice's default solver
+  spent its time factoring that matrix (the timepoints were the same). Fix: every transient of the
+  macro runs with KLU (`.option klu`): 23 s, with delay_ns the same to 1 ps; the power deck gives
+  the same 35.748 uW at tt and pm_int, tried on KLU, the same 97.2164 deg, though pm_int and pm_rst
+  stay on the default solver (a trip-charge conversion at tt, 70 C, 1.32 V gave the same trip time
+  to its printed digits, 10.854 us). KLU prints nothing for a .noise analysis, so the noise deck and
+  the model's integrating run switch back with `option sparse` before each .noise (and again after
+  `reset`); the noise figure is then the default solver's to the last digit (0.411559 mV at tt, 70
+  C) in 346 s. Run: scratch copies of signoff's decks, then `signoff sim` of each bench at tt.
 - **vc crossed start, hold and trip inside the core (design review E10).** vc ran on Metal2 from the
   core's left edge under the three Metal3 wires that go down that edge (0.127 fF to them together in
   the core's extraction). In the column sixteen pixels share vc, so every edge kicks all of them. Fix:
@@ -73,19 +75,20 @@ figure there says whether it comes from the schematic or the extraction.
   and 2.1 pF filters, and 7.9 fF and 13.2 fF go to signal nets, almost all inside the cells (the
   ota's input pair, the tree's own nodes and the static trim lines). The budget stays in the pending
   list.
-- **Figures that moved with the extraction.** The fresh-clone CI run at commit CI_COMMIT simulates
-  the whole macro's extraction wherever a bench places the channel, where the run at 7c12247 had the
-  drawn core with the bias and DAC schematics and their wire-load estimates (and a 3.9 mV trim step).
-  The codes at 40, 12 and 4 nA (94, 81, 70), the restart (70), the trim codes (4, 14 and 25 at
-  ss_cold, tt and ff_hot), the comparator's delay (16.398 ns worst), the power (35.748 uW) and the
-  minimum start width (269.6 ns: 254.1 ns of settling and 15.6 ns of delay) are unchanged. The trip
-  charge after trim spans 39.815 to 40.249 fC (was 39.838 to 40.245), under mismatch 39.776 to
-  40.226 fC (39.807 to 40.086), and the untrimmed charge 40.569 to 41.561 fC (40.272 to 41.596). The
-  noise is 0.44571 mV at ff_hot, 70 C (0.44515), with the reset term 0.319 mV (0.318) and
-  1 + Cp/Cf = 1.657 (1.650). The bias start-up, now on the drawn bias with its start-up current read
-  by replicas, is 1.012 us at ss_cold, 0 C (0.966). The phase margins moved by 0.001 deg. The model's
-  t_x on the extracted macro is 12.29, 12.05 and 9.67 ns at tt, ss_cold and ff_hot, and the model and
-  the transistors read the same code at 4 nA at every corner (trip times 0.02 to 1.29 ns apart).
+- **Figures that moved with the extraction.** The fresh-clone CI run at commit 5234c77 simulates the
+  whole macro's extraction wherever a bench places the channel, where the run at 7c12247 had the
+  drawn core with the bias and DAC schematics and their wire-load estimates (and a 3.9 mV trim
+  step). The codes at 40, 12 and 4 nA (94, 81, 70), the restart (70), the trim codes (4, 14 and 25
+  at ss_cold, tt and ff_hot), the comparator's delay (16.399 ns worst, was 16.398) and the power
+  (35.748 uW) are unchanged, and the minimum start width is 269.8 ns (254.3 ns of settling and 15.6
+  ns of delay; was 269.6). The trip charge after trim spans 39.815 to 40.249 fC (was 39.838 to
+  40.245), under mismatch 39.732 to 40.189 fC (39.807 to 40.086), and the untrimmed charge 40.656 to
+  41.205 fC (40.272 to 41.596). The noise is 0.44571 mV at ff_hot, 70 C (0.44515), with the reset
+  term 0.319 mV (0.318) and 1 + Cp/Cf = 1.657 (1.650). The bias start-up, now on the drawn bias with
+  its start-up current read by replicas, is 1.012 us at ss_cold, 0 C (0.966). The phase margins
+  moved by 0.001 deg. The model's t_x on the extracted macro is 12.29, 12.06 and 9.67 ns at tt,
+  ss_cold and ff_hot, and the model and the transistors read the same code at 4 nA at every corner
+  (trip times 0.84 to 1.35 ns apart).
 - **The time step on the extracted macro.** `make stepcheck` now converts 4 nA at code 16 on the
   extracted macro (signoff extract of the channel) at every corner, at 27 C, 1.2 V and at the
   corner's own point: 5 ns, the step of the CI conversions without the logic, stays within 0.0051 %
