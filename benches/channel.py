@@ -7,10 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from phologq import conversion, spice  # noqa: E402
 from phologq.coderule import ideal_code  # noqa: E402
 
-# Stimulus: the production trim at 27 C and 1.2 V through the trim pins, then conversions of 40, 12 and
-# 4 nA at the corner's own supply and temperature (F_pri = 9.51 MHz), and a second start 5 us into a
-# 4 nA ramp. Load: the logic's inputs (10 fF on clk and start, 5 fF on hold), the photodiode of 50 fF
-# and 10 TOhm.
+# Stimulus: the production trim at 27 C and 1.2 V through the trim pins, a done later than the
+# procedure's wait counting as a missing measurement, then conversions of 40, 12 and 4 nA at the
+# corner's own supply and temperature (F_pri = 9.51 MHz), and a second start 5 us into a 4 nA ramp.
+# Load: the logic's inputs (10 fF on clk and start, 5 fF on hold), the photodiode of 50 fF and
+# 10 TOhm.
 
 CURRENTS = (("code_40n", 40e-9), ("code_12n", 12e-9), ("code_4n", 4e-9))
 RESTART_AT = 5e-6     # s after the first start: out is about 0.5 V at 4 nA, below every vref
@@ -50,6 +51,7 @@ def main():
     print(f"err_lsb = {max(errors):.3f}")
     print(f"code_restart = {restart.code}")
     print(f"trim_code = {result.code}")
+    print(f"trim_done_us = {conversion.longest_done(result) * 1e6:.4f}")
     if result.at_end:
         print(f"note: the trim target lies beyond the {result.at_end} end of the trim range")
     return 0

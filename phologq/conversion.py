@@ -286,25 +286,37 @@ def run_many(jobs, workers=2, kwargs=None):
 def trim_through_pins(folder, header, netlist, log=print, logic=True):
     """The production trim on this corner's transistors at 27 C and 1.2 V; returns the TrimResult.
 
-    Each measurement is a whole 4 nA conversion clocked at 80.8 MHz, with T read from done's rise.
-    The decks differ only in the trim pins' sources, so under mismatch they all see one die.
+    Each measurement is a whole 4 nA conversion clocked at 80.8 MHz, with T read from done's rise. A
+    done later than the procedure's wait after start's fall (trim.T_WAIT) is a missing measurement,
+    as the tester sees it. The result's `done` holds, for every code the routine asked for, the time
+    from start's fall to done (s, None without done). The decks differ only in the trim pins'
+    sources, so under mismatch they all see one die.
     """
     from phologq import coderule, trim
 
     tp = 1.0 / trim.F_TRIM
     if logic:
         prepare(folder)
+    done = {}
 
     def one(code):
         conv = run(folder, f"trim_code{code:02d}", header, netlist, vdd=1.2, i_pd=trim.I_TRIM,
                    code=code, f_clk=trim.F_TRIM, conditions=(27, 1.2), logic=logic)
         if abs(conv.temp - 27) > 1e-6:
             raise spice.SimError(f"trim run at code {code} ran at {conv.temp} C, not 27 C")
+        done[code] = None if conv.t_done is None else conv.t_done - conv.t_start
         if conv.t_done is None:
+            log(f"trim conversion at code {code}: no done")
+            return None
+        if not trim.within_wait(conv.t_done, conv.t_start):
+            log(f"trim conversion at code {code}: done {done[code] * 1e6:.4f} us after start fell, "
+                f"past the {trim.T_WAIT * 1e6:g} us wait, analog trip {conv.t_trip * 1e6:.4f} us: "
+                "a missing measurement")
             return None
         t = trim.t_from_done(conv.t_done, conv.t0, tp, coderule.DONE_LATENCY_EDGES)
-        log(f"trim conversion at code {code}: done at {conv.t_done * 1e6:.4f} us, "
-            f"T {t * 1e6:.4f} us, analog trip {conv.t_trip * 1e6:.4f} us")
+        log(f"trim conversion at code {code}: done at {conv.t_done * 1e6:.4f} us "
+            f"({done[code] * 1e6:.4f} us after start fell), T {t * 1e6:.4f} us, "
+            f"analog trip {conv.t_trip * 1e6:.4f} us")
         return t
 
     cache = {}
@@ -320,6 +332,22 @@ def trim_through_pins(folder, header, netlist, log=print, logic=True):
     with ThreadPoolExecutor(max_workers=2) as pool:
         fa, fb = pool.submit(one, a), pool.submit(one, b)
         cache[a], cache[b] = fa.result(), fb.result()
-    result = trim.trim(measure)
+    try:
+        result = trim.trim(measure)
+    except trim.TrimError as exc:
+        log(f"trim failed: {exc}; start to done by code: "
+            + ", ".join(f"{c}: {'none' if t is None else f'{t * 1e6:.4f} us'}" for c, t in done.items()))
+        raise
+    result.done = dict(done)
     log(result.describe())
+    log(f"longest time from start's fall to done: {longest_done(result) * 1e6:.4f} us "
+        f"(the wait is {trim.T_WAIT * 1e6:g} us)")
     return result
+
+
+def longest_done(result):
+    """The longest time from start's fall to done (s) of the conversions that a trim asked for."""
+    times = [result.done.get(code) for code in result.measured]
+    if not times or any(t is None for t in times):
+        raise spice.SimError(f"the trim's done times are incomplete: {result.done!r}")
+    return max(times)

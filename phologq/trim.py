@@ -8,6 +8,7 @@ Q_TARGET = 40e-15          # C, trip charge (100 fF x 0.4 V)
 T_TARGET = Q_TARGET / I_TRIM   # s, 10 us
 F_TRIM = 8.5 * 9.51e6      # Hz, trim clock, 80.8 MHz
 PROBES = (8, 24)           # first two codes measured
+T_WAIT = 12e-6             # s, the tester's wait for done after start falls (phologq production trim)
 
 
 class TrimError(RuntimeError):
@@ -20,6 +21,7 @@ class TrimResult:
     t: float                        # s, the trip time measured at that code
     at_end: str = ""                # "low" or "high" when the target lies beyond that end
     measured: dict = field(default_factory=dict)   # code -> T, in the order measured
+    done: dict = field(default_factory=dict)       # code -> start's fall to done (s), where known
 
     @property
     def conversions(self):
@@ -50,6 +52,18 @@ def t_from_done(t_done, t_start, tp, latency_edges):
         raise TrimError(f"done at {t_done!r} s does not lie on the clock grid after the latency "
                         f"({periods:.3f} periods)")
     return (n - 0.5) * tp
+
+
+def within_wait(t_done, t_fall, wait=T_WAIT):
+    """Whether done, risen at t_done (s, or None), came within `wait` of start's fall at t_fall.
+
+    A done later than the wait is one that the tester never sees: a missing measurement.
+    """
+    _check_time("t_fall", t_fall)
+    if t_done is None:
+        return False
+    _check_time("t_done", t_done)
+    return t_done - t_fall <= wait
 
 
 def _check_time(name, value):

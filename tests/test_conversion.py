@@ -149,3 +149,86 @@ def test_core_nets_follow_the_channels_extraction(monkeypatch):
     assert conversion.core_node(hierarchical, "out") == "xcore.out"
     assert "v(xch.xcore_out)" in conversion.deck(HEADER, FLAT_CHANNEL, vdd=1.2, i_pd=4e-9, code=16,
                                                  logic=False)
+
+
+# THE TRIM THROUGH THE PINS ON A STAND-IN DIE
+
+def stand_in_die(trip_after_fall, runs=None):
+    """conversion.run for a die whose trip at trim code c comes trip_after_fall(c) after start's fall,
+    with done where the quantizer puts it on the trim clock's grid."""
+    from phologq import coderule, trim
+    tp = 1 / trim.F_TRIM
+
+    def run(folder, name, header, netlist, **kw):
+        if runs is not None:
+            runs.append(kw["code"])
+        t0 = 33 * tp
+        t_start = t0 + 1.5e-9                   # the deck's start falls 1 to 2 ns after the edge
+        t_hold = t_start + trip_after_fall(kw["code"])
+        t_done = t0 + coderule.done_time(t_hold - t0, tp)
+        return conversion.Conversion(t0, t_start, t_hold, t_done, 0, kw["vdd"], 27.0)
+    return run
+
+
+def line_die(t_code24, code_at_target=4):
+    """A die whose trip time is a line in the code through 10 us at code_at_target and t_code24."""
+    slope = (t_code24 - 10e-6) / (24 - code_at_target)
+    return lambda code: 10e-6 + (code - code_at_target) * slope
+
+
+def trim_stand_in(monkeypatch, trip_after_fall, runs=None):
+    monkeypatch.setattr(conversion, "run", stand_in_die(trip_after_fall, runs))
+    return conversion.trim_through_pins("unused", "", "", log=lambda text: None, logic=False)
+
+
+def test_a_done_past_the_wait_is_a_missing_measurement(monkeypatch):
+    from phologq import trim
+    with pytest.raises(trim.TrimError, match="no measurement at code 24"):
+        trim_stand_in(monkeypatch, line_die(trim.T_WAIT - 20e-9))    # done comes a few periods later
+
+
+def test_a_done_inside_the_wait_is_measured(monkeypatch):
+    from phologq import trim
+    result = trim_stand_in(monkeypatch, line_die(trim.T_WAIT - 100e-9))
+    assert result.code == 4 and result.at_end == ""
+    longest = conversion.longest_done(result)
+    assert result.done[24] == longest and trim.T_WAIT - 100e-9 < longest <= trim.T_WAIT
+
+
+def test_the_slow_process_die_trims_within_the_wait(monkeypatch):
+    # hold 12.137 us after start's fall at code 24 and about 108 ns a code, as the extracted macro
+    # at the slow corner's process, 27 C and 1.2 V: its trim lands on code 4
+    runs = []
+    result = trim_stand_in(monkeypatch, lambda code: 12.137e-6 - (24 - code) * 108e-9, runs)
+    assert result.code == 4 and runs[:2] == [8, 24] and set(runs[2:]) == {4, 5}
+    assert conversion.longest_done(result) == pytest.approx(12.137e-6, abs=40e-9)
+
+
+@pytest.mark.parametrize("x", [-0.49, 31.49])
+def test_a_die_at_either_end_of_the_trim_range_meets_the_wait(monkeypatch, x):
+    # the target 10 us at trim code x, T proportional to Vref - Vc (3.94 mV a code, 404 mV at code
+    # 16), so a die that trims to code 0 asks for its longest conversion at code 24
+    from phologq import trim
+
+    def swing(code):
+        return 0.404 + (code - trim.MID_CODE) * 3.94e-3
+    runs = []
+    result = trim_stand_in(monkeypatch, lambda code: 10e-6 * swing(code) / swing(x), runs)
+    assert result.code == round(x) and result.at_end == ""
+    assert max(result.done.values()) == conversion.longest_done(result) <= trim.T_WAIT
+
+
+def test_the_trim_conversion_runs_past_the_wait():
+    # a done that comes after the wait must still be seen, so that it reads as late, not as missing
+    from phologq import trim
+    text = deck(i_pd=trim.I_TRIM, f_clk=trim.F_TRIM, conditions=(27, 1.2))
+    t_stop = float(re.search(r"^tran \S+ (\S+)$", text, re.MULTILINE).group(1))
+    t_fall = float(re.search(r'^echo "t_start = (\S+)"$', text, re.MULTILINE).group(1))
+    assert t_stop - t_fall > trim.T_WAIT + 3 / trim.F_TRIM
+
+
+def test_longest_done_refuses_an_incomplete_record():
+    from phologq import trim
+    result = trim.TrimResult(4, 10e-6, measured={8: 10.4e-6, 24: 12e-6}, done={8: 10.45e-6})
+    with pytest.raises(conversion.spice.SimError):
+        conversion.longest_done(result)

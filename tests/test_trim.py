@@ -136,3 +136,27 @@ def test_t_from_done_catches_a_wrong_latency_or_swapped_edges():
         tr.t_from_done(1e-9 + 100.5 * tp, 1e-9, tp, LATENCY)   # off the clock grid
     with pytest.raises(tr.TrimError):
         tr.t_from_done(None, 0.0, tp, LATENCY)
+
+
+def test_within_wait_counts_a_late_or_missing_done_as_missing():
+    assert tr.within_wait(1e-6 + tr.T_WAIT, 1e-6)
+    assert not tr.within_wait(1e-6 + tr.T_WAIT + 1e-12, 1e-6)
+    assert not tr.within_wait(None, 1e-6)
+    with pytest.raises(tr.TrimError):
+        tr.within_wait(float("nan"), 1e-6)
+    with pytest.raises(tr.TrimError):
+        tr.within_wait(5e-6, None)
+
+
+def test_the_wait_is_the_one_the_procedure_and_the_row_give():
+    import re
+    import tomllib
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "doc" / "trim-procedure.md").read_text()
+    waits = re.findall(r"([\d.]+) µs after start\s+falls|no `done` within ([\d.]+) µs", text)
+    assert len(waits) == 2
+    assert {float(a or b) for a, b in waits} == {tr.T_WAIT * 1e6}
+    config = tomllib.loads((root / "signoff" / "phologq.toml").read_text())
+    row, = [s for s in config["spec"] if s["name"] == "trim_wait"]
+    assert row["figure"] == "channel.trim_done_us" and row["max"] == pytest.approx(tr.T_WAIT * 1e6)
