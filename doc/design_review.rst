@@ -5,7 +5,8 @@ We keep one table for every finding of the reviews of the plan: the first review
 second review's cases on the logic and the noise bench (S1 to S4), the second round read against
 the landed design (D1 to D11), and the third round on the whole macro and the 16-pixel column (E1 to
 E13, with C1 to C3 for design choices of that work that change the plan), and the fourth round on
-the modes and the drawn macro (F1 to F10). Each row gives the failing case, its severity, the fix or the reason
+the modes and the drawn macro (F1 to F10), and T1, a fault of the production trim found in the
+landed macro. Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. A row whose part is not built yet says so, and the part
 stands in the pending list of the sign-off.
 
@@ -454,3 +455,23 @@ the pending list with F8.
      - Under mismatch at ss_cold the trim code's margin reaches 3 codes, the row's limit.
      - Not built yet. The range centred one code higher with the core's revision.
      - The trim-margin rows, with the core's revision.
+
+
+Production trim
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - test or run
+   * - T1
+     - serious
+     - At the slow process, code 24's done comes 12.16 us after start falls, past the 12 us wait: no
+       trim code.
+     - A 14 us wait, over code 31 at the slow process under mismatch.
+     - The trim_wait row at every corner; tests/test_conversion.py.

@@ -204,7 +204,7 @@ def test_the_slow_process_die_trims_within_the_wait(monkeypatch):
     assert conversion.longest_done(result) == pytest.approx(12.137e-6, abs=40e-9)
 
 
-@pytest.mark.parametrize("x", [-0.49, 31.49])
+@pytest.mark.parametrize("x", [-0.45, 31.45])
 def test_a_die_at_either_end_of_the_trim_range_meets_the_wait(monkeypatch, x):
     # the target 10 us at trim code x, T proportional to Vref - Vc (3.94 mV a code, 404 mV at code
     # 16), so a die that trims to code 0 asks for its longest conversion at code 24

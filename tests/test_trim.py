@@ -154,7 +154,7 @@ def test_the_wait_is_the_one_the_procedure_and_the_row_give():
     from pathlib import Path
     root = Path(__file__).resolve().parent.parent
     text = (root / "doc" / "trim-procedure.md").read_text()
-    waits = re.findall(r"([\d.]+) µs after start\s+falls|no `done` within ([\d.]+) µs", text)
+    waits = re.findall(r"at least ([\d.]+) µs after start\s+falls|no `done` within ([\d.]+) µs", text)
     assert len(waits) == 2
     assert {float(a or b) for a, b in waits} == {tr.T_WAIT * 1e6}
     config = tomllib.loads((root / "signoff" / "phologq.toml").read_text())

@@ -7,7 +7,27 @@ command are the project's own benches. The sections from "The channel" on are fr
 drawn (E5 to E11), then the model (E12, E13). The next two are from 2026-12-23: the top of the span
 with the model's large-signal lag, then the work on the corners, CI's time and the drawn core. Each
 figure there says whether it comes from the schematic or the extraction. The newest section, the
-16-pixel column, comes first.
+production trim's wait, comes first, then the 16-pixel column.
+
+## The production trim's wait
+
+- **A slow die gave no trim code.** What failed: once the trim through the pins treated a `done`
+  later than the procedure's 12 us wait as a missing measurement, as the tester does, the channel
+  bench at ss_cold stopped at the second probe: code 24's done came 12.1605 us after start's fall
+  (hold 12.1313 us), on the extracted macro at 27 C and 1.2 V on the slow process (`signoff sim
+  signoff/phologq.toml channel --corner ss_cold` at 40278db). Cause: the wait was shorter than the
+  range that the trim measures. With Cf at its worst-case end T rises about 108 ns a code, so a die
+  that trims to code 4 has T(24) near 12.16 us and T(31) near 12.9 us, and at any process a die
+  whose trim lands on code 0 asks for code 24 at about 12.9 us. The benches had missed it because
+  their trim ran each conversion for Q_MAX/I plus 24 periods and took any done. Fix: the wait is
+  14 us; the circuit, the steps and the limits are unchanged. Runs: a scratch bench under `signoff
+  sim` at 40278db, one conversion a code at the trim's set-up on the extracted macro. With the
+  quantizer RTL in the loop, code 31's done came 11.765, 12.915 and 10.602 us after start's fall
+  on the processes of tt, ss_cold and ff_hot (code 24: 11.072, 12.161 and 9.971 us). Over 100
+  mismatch samples on ss_cold's process, done put on the grid by the code rule, code 31 gave
+  12.741 to 13.087 us (mean 12.918 us, sigma 71.5 ns; 12.914 us without mismatch). With the 14 us
+  wait the same channel command trims ss_cold's process to code 4 in four conversions (8, 24, 4,
+  5), its longest done 12.1605 us at code 24, and reads 94, 81 and 70.
 
 ## The 16-pixel column
 

@@ -23,8 +23,15 @@ hold synchronizer is subtracted. The routine is `phologq/trim.py` and needs thre
 | d[7:0], done | read by the tester; the time of `done`'s rise is captured on the clock grid |
 
 The minimum start width is set by the reset's settling at code 31 plus the comparator's delay (see
-the datasheet's timing section). The tester must wait for `done` or for at least 12 µs after start
-falls, whichever comes first.
+the datasheet's timing section). The tester must wait for `done` or for at least 14 µs after start
+falls, whichever comes first. The longest conversion that the routine can ask for is code 31 on a die
+of the slow process (slow devices with worst-case passives): on the extracted macro at this set-up its
+`done` comes 12.92 µs after start falls, and 12.74 to 13.09 µs over 100 mismatch samples (σ 72 ns).
+A die whose trim lands on code 0 asks for code 24 at most, about 12.9 µs. So 14 µs leaves 0.9 µs over
+the latest sample, about 13 σ. These are scratch runs of single conversions under signoff's slow
+corner at commit 40278db, the nominal die with the quantizer RTL in the loop and the samples with
+`done` put on the clock grid by the code rule; the channel bench in CI gives the longest `done`
+of the conversions that each corner's trim asks for (the trim_wait row).
 
 ## Steps
 
@@ -37,7 +44,7 @@ falls, whichever comes first.
 6. Check the result against the limits below and program the code into the trim store that drives
    t4…t0.
 
-A conversion that gives no `done` within 12 µs, or a `done` that does not fall on the clock grid after
+A conversion that gives no `done` within 14 µs, or a `done` that does not fall on the clock grid after
 the latency, is a missing measurement. The routine then stops without a code.
 
 ## Limits
