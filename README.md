@@ -26,8 +26,9 @@ from the quantizer RTL in Icarus and from the quantizer routed by ORFS at its ow
 Liberty corners (signoff labels them tt).
 
 The run that made every figure: CI's `signoff run` on each configuration, from `.ci/run` in a fresh
-clone with an empty HOME, on 2026-12-23 at commit 5234c77 (verdicts: bias, channel, core, dac and
-phologq SIGNOFF PASS; 211 unit tests passed; CI wall time 1367 s on 8 cores, CPU time 7775 s).
+clone with an empty HOME, on 2026-12-24 at commit 345317a (verdicts: bias, channel, core, dac and
+phologq SIGNOFF PASS; 284 unit tests passed; CI wall time 1690 s on 8 cores, CPU time 9974 s, over
+the 9000 s budget, which the pending list carries).
 The table is that run's own tables (build/signoff/*/spec/table.md), with the row keys, the
 configuration and the source column added.
 
@@ -55,8 +56,16 @@ configuration and the source column added.
 | flow_violations | Routing, antenna and DRC violations of the routed quantizer | at most 0 | 0 |  | tt | 0 | 0 | routed quantizer (ORFS) | met |
 | code_restart | Restart (design review R11): a start mid-ramp with no trip, then 4 nA reads 70 +- 2 | at least 68, at most 72 | 70 | LSB | tt | 70 | 70 | extracted macro | met |
 | start_width | A conversion after a trip at code 31 whose start lasts exactly the minimum width (design review D8): \|code - code after a 0.4 us start\| | at most 2 | 0 | LSB | ss_cold temp=0 | 0 | 0 | extracted macro | met |
+| trim_wait | Production trim at 27 C and 1.2 V on the corner's process: longest time from start's fall to done of the conversions that the routine asked for, against the trim procedure's wait | at most 14 | 12.161 | us | ss_cold | 10.057 | 12.161 | extracted macro | met |
 | trim_margin | Trim code's distance from the nearer end of the range, at every corner point | at least 3 | 4 | codes | ss_cold temp=0 vdd=1.08 | 4 | 14 | extracted macro | met |
 | trim_margin_mm | Trim code's distance from the nearer end of the range, under mismatch | at least 3 | 13 | codes | tt temp=0 vdd=1.08 sample 2 | 13 | 14 | extracted macro | met |
+| column_xtalk | Column: a victim's trip-charge change when the fifteen other pixels trip 100 ns before it (design review E3) | at most 0.5 | 0.087358 | % | ff_hot | 0.021397 | 0.087358 | column slice on the drawn cells' extractions | met |
+| column_xtalk_60 | Column: a victim's trip-charge change when the fifteen other pixels trip 60 ns before it, on the kick's negative lobe | at most 0.5 | 0.054691 | % | ff_hot | 0.02102 | 0.054691 | column slice on the drawn cells' extractions | met |
+| column_logic_bench | Self-checking column logic bench: codes, counts, read-out and trim chain that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | column logic RTL in Icarus | met |
+| column_logic_reset | Column reset test: unknown output bits after rst_n | at most 0 | 0 |  | tt | 0 | 0 | column logic RTL in Icarus | met |
+| column_flow_setup | Column logic setup slack, slow and fast corners, 5% derate | at least 0 | 3.2584 | ns | tt | 3.2584 | 3.2584 | routed column logic (ORFS) | met |
+| column_flow_hold | Column logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.0946 | ns | tt | 0.0946 | 0.0946 | routed column logic (ORFS) | met |
+| column_flow_violations | Routing, antenna and DRC violations of the routed column logic | at most 0 | 0 |  | tt | 0 | 0 | routed column logic (ORFS) | met |
 | power_extracted | Power of the extracted analog macro (analog blocks and the string), on transistors | at most 40 | 35.748 | uW | tt | 35.748 | 35.748 | extracted macro alone | met |
 | startup_extracted | Bias start-up of the extracted bias block alone: time from the end of the supply ramp to within 2% of the final current | at most 10 | 1.022 | us | ss_cold temp=0 | 0.20577 | 1.022 | extracted bias alone | met |
 | comp_delay_extracted | Comparator delay on a 0.4 V/us ramp, extracted core, at the worst corner | at most 20 | 15.405 | ns | ss_cold temp=0 | 12.483 | 15.405 | extracted core alone | met |
@@ -67,7 +76,9 @@ The same run's planted faults (patches in tests/cases/faults/, each applied to a
 bias_cmp_mirror_width (the bias block's comparator output written at a quarter of its size, in its
 schematic and its layout script alike) is caught by comp_delay (46.2 ns at ss_cold, 0 C),
 bias_ota_mirror_width (the bias block's ota output written at twice its size, in both views) by
-power (54.6 uW), logic_sync_one_flop (the hold synchronizer cut to one flop) by logic_bench, and
+power (54.6 uW), logic_sync_one_flop (the hold synchronizer cut to one flop) by logic_bench,
+column_trim_one_bit_high (each pixel's trim code taken one bit too high in the column logic's trim
+register) by column_logic_bench, and
 layout_core_inn_via (a via stack on the reset switch's inn started one level too high in the core's
 layout script) by the core's LVS. The ota fault moves the model: its unity-gain frequency goes from 16.4 to 50.4 MHz and the
 small-slope lag t_lag from 29.9 to 17.2 ns, and 340 nA at 8.5 x F_pri reads 92 instead of 90 (`make
@@ -82,7 +93,8 @@ extracted wiring on pd is 11.4 fF against the architecture's 3 fF budget, and on
 kit's own fill. Every row of the specification is met but the stretch goal on noise, which is printed
 and gates nothing. Four budgets of the architecture are missed (pd's and the references' wiring, the
 comparator's delay and the power), and `signoff/pending`, which CI prints, lists them with their
-reasons, and the 16-pixel column and the short-exposure mode, which are not built yet.
+reasons, with the 16-pixel column's layout, the modes and the datasheet's power over the corners,
+which are not built yet.
 
 The model's records (`make records` at commit 79faa46, the model with parameters from block runs on
 the cells' schematics, each corner trimmed on the macro alone): model and transistors read the same

@@ -28,8 +28,8 @@ falls, whichever comes first. The longest conversion that the routine can ask fo
 of the slow process (slow devices with worst-case passives): on the extracted macro at this set-up its
 `done` comes 12.92 µs after start falls, and 12.74 to 13.09 µs over 100 mismatch samples (σ 72 ns).
 A die whose trim lands on code 0 asks for code 24 at most, about 12.9 µs. So 14 µs leaves 0.9 µs over
-the latest sample, about 13 σ. These are scratch runs of single conversions under signoff's slow
-corner at commit 40278db, the nominal die with the quantizer RTL in the loop and the samples with
+the latest sample, about 13 σ. These are scratch runs of single conversions on the process of
+signoff's ss_cold corner at commit 40278db, the nominal die with the quantizer RTL in the loop and the samples with
 `done` put on the clock grid by the code rule; the channel bench in CI gives the longest `done`
 of the conversions that each corner's trim asks for (the trim_wait row).
 
