@@ -304,10 +304,11 @@ def trim_through_pins(folder, header, netlist, log=print, logic=True):
                    code=code, f_clk=trim.F_TRIM, conditions=(27, 1.2), logic=logic)
         if abs(conv.temp - 27) > 1e-6:
             raise spice.SimError(f"trim run at code {code} ran at {conv.temp} C, not 27 C")
-        done[code] = None if conv.t_done is None else conv.t_done - conv.t_start
         if conv.t_done is None:
+            done[code] = None
             log(f"trim conversion at code {code}: no done")
             return None
+        done[code] = conv.t_done - conv.t_start
         if not trim.within_wait(conv.t_done, conv.t_start):
             log(f"trim conversion at code {code}: done {done[code] * 1e6:.4f} us after start fell, "
                 f"past the {trim.T_WAIT * 1e6:g} us wait, analog trip {conv.t_trip * 1e6:.4f} us: "

@@ -8,9 +8,7 @@ Q_TARGET = 40e-15          # C, trip charge (100 fF x 0.4 V)
 T_TARGET = Q_TARGET / I_TRIM   # s, 10 us
 F_TRIM = 8.5 * 9.51e6      # Hz, trim clock, 80.8 MHz
 PROBES = (8, 24)           # first two codes measured
-# s, the tester's wait for done after start falls; the phologq production trim gives its margin over
-# the longest conversion that the routine can ask for
-T_WAIT = 14e-6
+T_WAIT = 14e-6             # s, the tester's wait for done after start falls
 
 
 class TrimError(RuntimeError):
